@@ -1,0 +1,179 @@
+* ota_open.sp -- afe_ota open-loop gain, phase and operating point
+* ------------------------------------------------------------------
+
+* ------------------------------------------------------------------
+* Sources
+* ------------------------------------------------------------------
+vdd    vdd    0   {vdd}
+vbuf   vddbuf 0   {vdd}
+vcm    cm     0   0.5
+vin    vp     cm  dc 0 ac 1
+iref   ib     0   0.5u
+
+* ------------------------------------------------------------------
+* Device under test
+* ------------------------------------------------------------------
+xdut   vdd 0 vp vn vout ib afe_ota
+
+* ------------------------------------------------------------------
+* Follower load
+* ------------------------------------------------------------------
+* A W 10 L 1 follower with its body on out stands in for afe_buf. It has
+* its own supply, so i(vdd) is the OTA's current alone.
+xbuf   vddbuf vout out out sky130_fd_pr__nfet_01v8 L=1 W=10 nf=1
++      ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0
+isink  out    0   1u
+cload  out    0   5p
+
+* ------------------------------------------------------------------
+* DC servo
+* ------------------------------------------------------------------
+* The inductor closes the loop at DC only, so out rests at vn and vout
+* one follower VGS above it. vshift moves out by the output swing.
+vshift out    fb  0
+lservo fb     vn  1e9
+cservo vn     0   1e9
+
+.control
+set units = degrees
+
+* ------------------------------------------------------------------
+* Operating point
+* ------------------------------------------------------------------
+op
+let vout_v      = v(vout)
+let out_v       = v(out)
+let offset_uv   = (v(vn) - v(vp)) * 1e6
+let mirror_v    = v(xdut.mirror)
+let stage1_v    = v(xdut.stage1)
+let tail_vsd_mv = (v(vdd) - v(xdut.tail)) * 1e3
+let vsg1_mv     = (v(xdut.tail) - v(vn)) * 1e3
+let vsg_ref_mv  = (v(vdd) - v(ib)) * 1e3
+let i_supply_ua = -i(vdd) * 1e6
+echo "vout_v = $&vout_v"
+echo "out_v = $&out_v"
+echo "offset_uv = $&offset_uv"
+echo "mirror_v = $&mirror_v"
+echo "stage1_v = $&stage1_v"
+echo "tail_vsd_mv = $&tail_vsd_mv"
+echo "vsg1_mv = $&vsg1_mv"
+echo "vsg_ref_mv = $&vsg_ref_mv"
+echo "i_supply_ua = $&i_supply_ua"
+
+* Currents
+let id_m1_ua = abs(@m.xdut.xm1.msky130_fd_pr__pfet_01v8[id]) * 1e6
+let id_m2_ua = abs(@m.xdut.xm2.msky130_fd_pr__pfet_01v8[id]) * 1e6
+let id_m3_ua = abs(@m.xdut.xm3a.msky130_fd_pr__nfet_01v8[id]) * 1e6
+let id_m4_ua = abs(@m.xdut.xm4a.msky130_fd_pr__nfet_01v8[id]) * 1e6
+let id_m5_ua = abs(@m.xdut.xm5.msky130_fd_pr__pfet_01v8[id]) * 1e6
+let id_m6_ua = abs(@m.xdut.xm6.msky130_fd_pr__nfet_01v8[id]) * 1e6
+let id_m7_ua = abs(@m.xdut.xm7.msky130_fd_pr__pfet_01v8[id]) * 1e6
+let id_m8_ua = abs(@m.xdut.xm8.msky130_fd_pr__pfet_01v8[id]) * 1e6
+echo "id_m1_ua = $&id_m1_ua"
+echo "id_m2_ua = $&id_m2_ua"
+echo "id_m3_ua = $&id_m3_ua"
+echo "id_m4_ua = $&id_m4_ua"
+echo "id_m5_ua = $&id_m5_ua"
+echo "id_m6_ua = $&id_m6_ua"
+echo "id_m7_ua = $&id_m7_ua"
+echo "id_m8_ua = $&id_m8_ua"
+
+* Transconductances
+let gm_m1_us = @m.xdut.xm1.msky130_fd_pr__pfet_01v8[gm] * 1e6
+let gmid_m1  = @m.xdut.xm1.msky130_fd_pr__pfet_01v8[gm] / abs(@m.xdut.xm1.msky130_fd_pr__pfet_01v8[id])
+let gm_m6_us = @m.xdut.xm6.msky130_fd_pr__nfet_01v8[gm] * 1e6
+echo "gm_m1_us = $&gm_m1_us"
+echo "gmid_m1 = $&gmid_m1"
+echo "gm_m6_us = $&gm_m6_us"
+
+* Saturation margins, vds - vdsat (top unit of each load stack)
+let sat_m1_mv = (abs(@m.xdut.xm1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xm1.msky130_fd_pr__pfet_01v8[vdsat])) * 1e3
+let sat_m2_mv = (abs(@m.xdut.xm2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xm2.msky130_fd_pr__pfet_01v8[vdsat])) * 1e3
+let sat_m3_mv = (abs(@m.xdut.xm3a.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm3a.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
+let sat_m4_mv = (abs(@m.xdut.xm4a.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm4a.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
+let sat_m5_mv = (abs(@m.xdut.xm5.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xm5.msky130_fd_pr__pfet_01v8[vdsat])) * 1e3
+let sat_m6_mv = (abs(@m.xdut.xm6.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm6.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
+let sat_m7_mv = (abs(@m.xdut.xm7.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xm7.msky130_fd_pr__pfet_01v8[vdsat])) * 1e3
+echo "sat_m1_mv = $&sat_m1_mv"
+echo "sat_m2_mv = $&sat_m2_mv"
+echo "sat_m3_mv = $&sat_m3_mv"
+echo "sat_m4_mv = $&sat_m4_mv"
+echo "sat_m5_mv = $&sat_m5_mv"
+echo "sat_m6_mv = $&sat_m6_mv"
+echo "sat_m7_mv = $&sat_m7_mv"
+
+* ------------------------------------------------------------------
+* Open-loop response
+* ------------------------------------------------------------------
+ac dec 40 0.1 100meg
+let freq      = real(frequency)
+let count     = length(freq)
+let gain_db   = vdb(vout)
+let follow_db = vdb(out)
+let phase     = cph(v(vout))
+let phase_out = cph(v(out))
+
+* Crossings, interpolated on log frequency
+* gbw_hz is the gain times frequency at 10 kHz, on the -20 dB/decade slope.
+* The unity figures close the loop at vout (follower as load) and at out
+* (through the follower). The channel figures cross at beta = 1/105.
+let dc_gain_db      = gain_db[0]
+let gbw_hz          = 0
+let f_unity_hz      = 0
+let pm_unity_deg    = 0
+let f_follower_hz   = 0
+let pm_follower_deg = 0
+let f_channel_hz    = 0
+let pm_channel_deg  = 0
+let k = 1
+while k < count
+  if gbw_hz = 0 and freq[k] >= 1e4
+    let gbw_hz = freq[k] * 10^(gain_db[k] / 20)
+  end
+  if f_unity_hz = 0 and gain_db[k] <= 0
+    let frac = gain_db[k - 1] / (gain_db[k - 1] - gain_db[k])
+    let f_unity_hz   = 10^(log10(freq[k - 1]) + frac * log10(freq[k] / freq[k - 1]))
+    let pm_unity_deg = 180 + phase[k - 1] + frac * (phase[k] - phase[k - 1])
+  end
+  if f_follower_hz = 0 and follow_db[k] <= 0
+    let frac = follow_db[k - 1] / (follow_db[k - 1] - follow_db[k])
+    let f_follower_hz   = 10^(log10(freq[k - 1]) + frac * log10(freq[k] / freq[k - 1]))
+    let pm_follower_deg = 180 + phase_out[k - 1] + frac * (phase_out[k] - phase_out[k - 1])
+  end
+  if f_channel_hz = 0 and follow_db[k] <= 40.42
+    let frac = (follow_db[k - 1] - 40.42) / (follow_db[k - 1] - follow_db[k])
+    let f_channel_hz   = 10^(log10(freq[k - 1]) + frac * log10(freq[k] / freq[k - 1]))
+    let pm_channel_deg = 180 + phase_out[k - 1] + frac * (phase_out[k] - phase_out[k - 1])
+  end
+  let k = k + 1
+end
+echo "dc_gain_db = $&dc_gain_db"
+echo "gbw_hz = $&gbw_hz"
+echo "f_unity_hz = $&f_unity_hz"
+echo "pm_unity_deg = $&pm_unity_deg"
+echo "f_follower_hz = $&f_follower_hz"
+echo "pm_follower_deg = $&pm_follower_deg"
+echo "f_channel_hz = $&f_channel_hz"
+echo "pm_channel_deg = $&pm_channel_deg"
+
+* ------------------------------------------------------------------
+* Output swing
+* ------------------------------------------------------------------
+alter vshift dc = 0.25
+op
+let vout_high_v    = v(vout)
+let m7_vsd_high_mv = (v(vdd) - v(vout)) * 1e3
+let sat_m7_high_mv = (abs(@m.xdut.xm7.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xm7.msky130_fd_pr__pfet_01v8[vdsat])) * 1e3
+echo "vout_high_v = $&vout_high_v"
+echo "m7_vsd_high_mv = $&m7_vsd_high_mv"
+echo "sat_m7_high_mv = $&sat_m7_high_mv"
+
+alter vshift dc = -0.25
+op
+let vout_low_v    = v(vout)
+let sat_m6_low_mv = (abs(@m.xdut.xm6.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm6.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
+echo "vout_low_v = $&vout_low_v"
+echo "sat_m6_low_mv = $&sat_m6_low_mv"
+.endc
+
+.end

@@ -1,0 +1,36 @@
+* power.sp -- supply power at rest
+* ------------------------------------------------------------------
+
+.include spice/afe_channel.spice
+
+* ------------------------------------------------------------------
+* Supplies and references
+* ------------------------------------------------------------------
+vsup    vdd     0       {vdd}
+vcm     vcm     0       0.5
+iref    vdd     iref    100n
+vset    settle  0       0
+
+* ------------------------------------------------------------------
+* Electrodes, 10 kohm each, differential sine
+* ------------------------------------------------------------------
+vep     ep      0       0
+ven     en      0       0
+rep     ep      inp     10k
+ren     en      inn     10k
+
+* ------------------------------------------------------------------
+* Channel and ADC sampling load
+* ------------------------------------------------------------------
+xdut    vdd 0 inp inn vcm iref settle out   afe_channel
+cload   out     0       5p
+
+* ------------------------------------------------------------------
+* Analysis
+* ------------------------------------------------------------------
+.control
+save v(vdd) i(vsup)
+tran 10u 20m 0 10u
+write power.raw v(vdd) i(vsup)
+.endc
+.end

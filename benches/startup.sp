@@ -1,0 +1,51 @@
+* startup.sp -- cold power-up with settle raised for 0.5 s
+* ------------------------------------------------------------------
+
+.include spice/afe_channel.spice
+
+* ------------------------------------------------------------------
+* Power-up sequence
+* ------------------------------------------------------------------
+* Every node and capacitor starts at 0 V (uic), so vp and vn begin
+* discharged, as in a real power-up, and not at the operating point.
+.param tramp   = 100u                    $ supply and reference ramp
+.param trelease = 0.5                    $ settle falls
+.param tedge   = 1u
+.param tstop   = 2.0                     $ three settle-low time constants after release
+.param tmax    = 1m
+
+* ------------------------------------------------------------------
+* Supplies and references
+* ------------------------------------------------------------------
+vsup    vdd     0       pwl(0 0 {tramp} {vdd})
+vcm     vcm     0       pwl(0 0 {tramp} 0.5)
+iref    vdd     iref    pwl(0 0 {tramp} 100n)
+vset    settle  0       pwl(0 0 {tramp} {vdd} {trelease} {vdd} {trelease+tedge} 0)
+
+* ------------------------------------------------------------------
+* Electrodes at rest, 10 kohm each
+* ------------------------------------------------------------------
+vep     ep      0       0
+ven     en      0       0
+rep     ep      inp     10k
+ren     en      inn     10k
+
+* ------------------------------------------------------------------
+* Channel and ADC sampling load
+* ------------------------------------------------------------------
+xdut    vdd 0 inp inn vcm iref settle out   afe_channel
+cload   out     0       5p
+
+* ------------------------------------------------------------------
+* Analysis
+* ------------------------------------------------------------------
+.tran {tmax} {tstop} 0 {tmax} uic
+
+.control
+save v(out) v(vcm) v(xdut.xcore.vp) v(xdut.xcore.vn)
+run
+let vp = v(xdut.xcore.vp)
+let vn = v(xdut.xcore.vn)
+write startup.raw v(out) v(vcm) vp vn
+.endc
+.end

@@ -1,0 +1,29 @@
+first-order band-pass, 1 Hz to 200 Hz, gain 100
+* ------------------------------------------------------------------
+* bandpass_a.cir -- buffered RC-RC band-pass, ac contract
+* ------------------------------------------------------------------
+
+.param twopi = 6.283185307179586
+.param gain  = 100
+.param fh    = 1
+.param fl    = 200
+
+* differential drive
+Vep ep 0 dc 0 ac  0.5
+Ven en 0 dc 0 ac -0.5
+
+* high-pass, gain, low-pass
+Ein  hp_in 0 ep en 1
+Chp  hp_in hp  1u
+Rhp  hp    0   {1/(twopi*fh*1u)}
+Egn  lp_in 0 hp 0 {gain}
+Rlp  lp_in out 1k
+Clp  out   0   {1/(twopi*fl*1k)}
+
+.control
+ac dec 20 0.01 100k
+write ac.raw v(out) v(ep) v(en)
+set filetype = ascii
+write ac_ascii.raw v(out) v(ep) v(en)
+.endc
+.end

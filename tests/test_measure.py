@@ -1,0 +1,369 @@
+# ------------------------------------------------------------------
+# test_measure.py -- measurements against analytic answers
+# ------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from conftest import bandpass, exact_edges
+from rouse_afe import measure
+from rouse_afe.measure import MeasurementError
+
+
+# ------------------------------------------------------------------
+# Band-pass gain and corners
+# ------------------------------------------------------------------
+
+BANDPASSES = [
+    (100, 1.0, 200.0),
+    (20,  5.0, 2000.0),
+    (10,  0.5, 1000.0),
+]
+
+
+def test_exact_edges_differ_from_poles():
+    low, high = exact_edges(100, 1.0, 200.0)
+    assert low != pytest.approx(1.0, rel=1e-3)
+    assert high != pytest.approx(200.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("gain, f_high_pass, f_low_pass", BANDPASSES)
+@pytest.mark.parametrize("order", ["ascending", "descending"])
+def test_band_edges(gain, f_high_pass, f_low_pass, order):
+    freq = np.logspace(-2, 5, 141)
+    if order == "descending":
+        freq = freq[::-1]
+    response = bandpass(freq, gain, f_high_pass, f_low_pass)
+
+    f_hp, f_lp = measure.band_edges(freq, response, 40.0)
+    low, high = exact_edges(gain, f_high_pass, f_low_pass)
+    assert f_hp == pytest.approx(low, rel=0.01)
+    assert f_lp == pytest.approx(high, rel=0.01)
+
+
+@pytest.mark.parametrize("gain, f_high_pass, f_low_pass", BANDPASSES)
+def test_gain_at_mid_band(gain, f_high_pass, f_low_pass):
+    freq = np.logspace(-2, 5, 141)[::-1]
+    response = bandpass(freq, gain, f_high_pass, f_low_pass)
+    expected = 20 * np.log10(abs(bandpass(40.0, gain, f_high_pass, f_low_pass)))
+    assert measure.gain_db(freq, response) == pytest.approx(expected, abs=0.01)
+
+
+def test_gain_interpolates_between_points():
+    freq = np.array([10.0, 100.0])
+    response = np.array([1.0, 100.0])
+    assert measure.gain_db(freq, response, 40.0) == pytest.approx(
+        40 * np.log10(4), abs=1e-9)
+
+
+def test_edge_outside_sweep_raises():
+    freq = np.logspace(1, 5, 81)
+    response = bandpass(freq, 100, 1.0, 200.0)
+    with pytest.raises(MeasurementError, match="high-pass"):
+        measure.band_edges(freq, response)
+
+    freq = np.logspace(-2, 2, 81)
+    response = bandpass(freq, 100, 1.0, 200.0)
+    with pytest.raises(MeasurementError, match="low-pass"):
+        measure.band_edges(freq, response)
+
+
+def test_mid_band_outside_sweep_raises():
+    freq = np.logspace(2, 5, 61)
+    with pytest.raises(MeasurementError, match="outside"):
+        measure.gain_db(freq, bandpass(freq, 100, 1.0, 200.0), 40.0)
+
+
+def test_unsorted_sweep_raises():
+    freq = np.logspace(-2, 5, 141)
+    freq[[10, 11]] = freq[[11, 10]]
+    with pytest.raises(MeasurementError, match="monotonic"):
+        measure.band_edges(freq, bandpass(freq, 100, 1.0, 200.0))
+
+
+def test_nan_response_raises():
+    freq = np.logspace(-2, 5, 141)
+    response = bandpass(freq, 100, 1.0, 200.0)
+    response[70] = np.nan
+    with pytest.raises(MeasurementError, match="NaN"):
+        measure.band_edges(freq, response)
+
+
+# ------------------------------------------------------------------
+# Integrated noise
+# ------------------------------------------------------------------
+
+def test_white_noise():
+    freq = np.logspace(-1, 4, 51)
+    density = np.full(freq.size, 10e-9)
+    expected = 10e-9 * np.sqrt(1000.0 - 0.5)
+    assert measure.integrated_noise(freq, density, 0.5, 1000.0) == pytest.approx(
+        expected, rel=1e-6)
+
+
+@pytest.mark.parametrize("order", ["ascending", "descending"])
+def test_flicker_noise(order):
+    constant = 50e-9
+    freq = np.logspace(-1, 4, 51)
+    if order == "descending":
+        freq = freq[::-1]
+    density = constant / np.sqrt(freq)
+    expected = constant * np.sqrt(np.log(1000.0 / 0.5))
+    assert measure.integrated_noise(freq, density, 0.5, 1000.0) == pytest.approx(
+        expected, rel=1e-6)
+
+
+def test_low_pass_noise():
+    white = 20e-9
+    corner = 300.0
+    freq = np.logspace(-1, 4, 101)
+    density = white / np.sqrt(1 + (freq / corner) ** 2)
+    expected = white * np.sqrt(corner * (np.arctan(1000.0 / corner)
+                                         - np.arctan(0.5 / corner)))
+    assert measure.integrated_noise(freq, density, 0.5, 1000.0) == pytest.approx(
+        expected, rel=0.01)
+
+
+def test_white_plus_flicker_noise():
+    white = 10e-9
+    constant = 100e-9
+    freq = np.logspace(-1, 4, 101)
+    density = np.sqrt(white ** 2 + constant ** 2 / freq)
+    expected = np.sqrt(white ** 2 * 999.5 + constant ** 2 * np.log(2000.0))
+    assert measure.integrated_noise(freq, density, 0.5, 1000.0) == pytest.approx(
+        expected, rel=0.01)
+
+
+def test_noise_band_outside_sweep_raises():
+    freq = np.logspace(0, 4, 41)
+    with pytest.raises(MeasurementError, match="outside"):
+        measure.integrated_noise(freq, np.full(freq.size, 1e-9), 0.5, 1000.0)
+
+
+def test_negative_density_raises():
+    freq = np.logspace(-1, 4, 51)
+    density = np.full(freq.size, 1e-9)
+    density[5] = -1e-9
+    with pytest.raises(MeasurementError, match="non-negative"):
+        measure.integrated_noise(freq, density)
+
+
+# ------------------------------------------------------------------
+# Sine fit and THD
+# ------------------------------------------------------------------
+
+def distorted_sine(time, frequency=10.0):
+    phase = 2 * np.pi * frequency * time
+    return (0.9 + np.sin(phase) + 0.01 * np.sin(2 * phase + 0.3)
+            + 0.005 * np.cos(3 * phase - 1.1))
+
+
+THD_EXPECTED = 100 * np.hypot(0.01, 0.005)      # 1.118 %
+
+
+def test_thd_uniform_grid():
+    time = np.linspace(0, 0.5, 5001)
+    thd = measure.thd_percent(time, distorted_sine(time), 10.0, 4)
+    assert thd == pytest.approx(THD_EXPECTED, rel=1e-3)
+
+
+def test_thd_nonuniform_grid():
+    generator = np.random.default_rng(7)
+    steps = generator.uniform(0.05e-3, 1.5e-3, 600)
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    assert time[-1] > 0.4
+    thd = measure.thd_percent(time, distorted_sine(time), 10.0, 4)
+    assert thd == pytest.approx(THD_EXPECTED, rel=1e-2)
+
+
+def test_thd_floor_on_coarse_grid():
+    # Linear resampling alone reads about 0.02 % here.
+    generator = np.random.default_rng(11)
+    steps = generator.uniform(0.5e-3, 3e-3, 250)
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    thd = measure.thd_percent(time, np.sin(2 * np.pi * 10.0 * time), 10.0, 4)
+    assert thd < 1e-3
+
+
+def test_thd_ignores_start_of_record():
+    time = np.linspace(0, 0.537, 6001)
+    signal = distorted_sine(time) + 0.5 * np.exp(-time / 0.02)
+    thd = measure.thd_percent(time, signal, 10.0, 4)
+    assert thd == pytest.approx(THD_EXPECTED, rel=1e-3)
+
+
+def test_thd_repeated_time_point():
+    time = np.linspace(0, 0.5, 5001)
+    time = np.insert(time, 2500, time[2500])
+    thd = measure.thd_percent(time, distorted_sine(time), 10.0, 4)
+    assert thd == pytest.approx(THD_EXPECTED, rel=1e-3)
+
+
+def test_sine_fit_amplitude_and_phase():
+    time = np.linspace(0.013, 0.813, 4001)
+    phase = 2 * np.pi * 10.0 * time
+    signal = 0.2 + 0.3 * np.cos(phase + 0.7) + 0.05 * np.cos(2 * phase)
+    amplitude, angle = measure.sine_fit(time, signal, 10.0, 4)
+    assert amplitude == pytest.approx(0.3, rel=1e-4)
+    assert angle == pytest.approx(0.7, abs=1e-4)
+
+
+def test_short_record_raises():
+    time = np.linspace(0, 0.3, 601)
+    with pytest.raises(MeasurementError, match="shorter"):
+        measure.thd_percent(time, distorted_sine(time), 10.0, 4)
+
+
+def test_decreasing_time_raises():
+    time = np.linspace(0, 0.5, 5001)
+    time[100] = time[98]
+    with pytest.raises(MeasurementError, match="increase"):
+        measure.thd_percent(time, distorted_sine(time), 10.0, 4)
+
+
+# ------------------------------------------------------------------
+# Settling time
+# ------------------------------------------------------------------
+
+def test_exponential_settling():
+    tau = 1e-4
+    time = np.linspace(0, 2e-3, 20001)
+    vcm = 0.9 + 0.01 * time / time[-1]
+    signal = vcm - 0.9 * np.exp(-time / tau)
+    settled = measure.settling_time(time, signal, vcm, 5e-3)
+    assert settled == pytest.approx(tau * np.log(0.9 / 5e-3), rel=1e-3)
+
+
+def test_ringing_settling():
+    tau = 2e-4
+    time = np.linspace(0, 5e-3, 50001)
+    error = 0.5 * np.exp(-time / tau) * np.cos(2 * np.pi * 5e3 * time)
+    settled = measure.settling_time(time, 0.9 + error, 0.9, 1e-3)
+
+    # last excursion found on a finer grid
+    fine = np.linspace(0, 5e-3, 2000001)
+    excess = np.abs(0.5 * np.exp(-fine / tau) * np.cos(2 * np.pi * 5e3 * fine))
+    expected = fine[np.flatnonzero(excess > 1e-3)[-1]]
+    assert settled == pytest.approx(expected, abs=2e-7)
+
+
+def test_late_glitch_resets_settling():
+    time = np.linspace(0, 1.0, 1001)
+    signal = np.zeros(time.size)
+    signal[800] = 1.0
+    settled = measure.settling_time(time, signal, 0.0, 0.1)
+    assert 0.800 < settled < 0.801
+
+
+def test_settling_from_start():
+    time = np.linspace(0, 1.0, 1001)
+    signal = np.zeros(time.size)
+    assert measure.settling_time(time, signal, 0.0, 0.1, start=0.25) == 0.25
+    assert measure.settling_time(time, signal, 0.0, 0.1) == 0.0
+
+
+def test_never_settles_raises():
+    time = np.linspace(0, 1e-3, 1001)
+    signal = 0.9 - 0.9 * np.exp(-time / 1e-3)
+    with pytest.raises(MeasurementError, match="never settles"):
+        measure.settling_time(time, signal, 0.9, 5e-3)
+
+
+# ------------------------------------------------------------------
+# Phase margin
+# ------------------------------------------------------------------
+
+def test_integrator_phase_margin():
+    freq = np.logspace(0, 6, 121)
+    loop_gain = 1e3 / (1j * freq)
+    margin, unity = measure.phase_margin(freq, loop_gain)
+    assert margin == pytest.approx(90.0, abs=1e-6)
+    assert unity == pytest.approx(1e3, rel=1e-6)
+
+
+@pytest.mark.parametrize("order", ["ascending", "descending"])
+def test_two_pole_phase_margin(order):
+    dc_gain, pole_1, pole_2 = 1e4, 10.0, 20e3
+    freq = np.logspace(-1, 7, 321)
+    if order == "descending":
+        freq = freq[::-1]
+    loop_gain = dc_gain / ((1 + 1j * freq / pole_1) * (1 + 1j * freq / pole_2))
+
+    # (1 + u/p1^2)(1 + u/p2^2) = A0^2 with u = f^2
+    roots = np.roots([1 / (pole_1 * pole_2) ** 2,
+                      1 / pole_1 ** 2 + 1 / pole_2 ** 2, 1 - dc_gain ** 2])
+    unity = np.sqrt(roots[roots.real > 0].real[0])
+    expected = 180 - np.degrees(np.arctan(unity / pole_1) + np.arctan(unity / pole_2))
+
+    margin, found = measure.phase_margin(freq, loop_gain)
+    assert found == pytest.approx(unity, rel=0.01)
+    assert margin == pytest.approx(expected, abs=0.5)
+
+
+def test_three_pole_negative_margin():
+    dc_gain, pole = 100.0, 1e3
+    freq = np.logspace(0, 6, 241)
+    loop_gain = dc_gain / (1 + 1j * freq / pole) ** 3
+    unity = pole * np.sqrt(dc_gain ** (2 / 3) - 1)
+    expected = 180 - 3 * np.degrees(np.arctan(unity / pole))
+
+    margin, found = measure.phase_margin(freq, loop_gain)
+    assert expected < 0
+    assert found == pytest.approx(unity, rel=0.01)
+    assert margin == pytest.approx(expected, abs=0.5)
+
+
+def test_tian_combination():
+    freq = np.logspace(0, 6, 61)
+    forward = 1e3 / ((1 + 1j * freq / 10) * (1 + 1j * freq / 5e3))
+    ratio = 0.3 + 1j * freq / 2e4
+    combined = measure.tian_loop_gain(forward + ratio, (forward + 1) / ratio)
+    assert np.allclose(combined, forward / (1 + ratio), rtol=1e-12)
+
+
+def test_tian_ideal_current_injection():
+    loop_gain = np.array([100 - 5j, 3 + 2j, -0.5 + 0.1j])
+    combined = measure.tian_loop_gain(loop_gain, np.full(3, 1e15))
+    assert np.allclose(combined, loop_gain, rtol=1e-9)
+
+
+def test_loop_without_crossing_raises():
+    freq = np.logspace(0, 3, 31)
+    with pytest.raises(MeasurementError, match="does not cross"):
+        measure.phase_margin(freq, 1e6 / (1j * freq))
+    with pytest.raises(MeasurementError, match="below 1"):
+        measure.phase_margin(freq, 1e-3 / (1j * freq))
+
+
+# ------------------------------------------------------------------
+# Mean power
+# ------------------------------------------------------------------
+
+def supply_current(time):
+    return -(100e-6 + 50e-6 * np.sin(2 * np.pi * time))
+
+
+def test_mean_power_nonuniform_grid():
+    # dense where the current is high, so a plain sample mean reads high
+    time = np.unique(np.concatenate((np.linspace(0, 0.5, 2001),
+                                     np.linspace(0.5, 1.0, 201))))
+    vdd = np.full(time.size, 1.8)
+    isup = supply_current(time)
+    assert np.mean(-vdd * isup) > 1.1 * 180e-6
+    assert measure.mean_power(time, vdd, isup) == pytest.approx(180e-6, rel=1e-4)
+
+
+def test_mean_power_window():
+    time = np.linspace(0, 1.0, 1003)
+    vdd = np.full(time.size, 1.8)
+    expected = 1.8 * (100e-6 + 50e-6 * 2 / np.pi)
+    power = measure.mean_power(time, vdd, supply_current(time), 0.0, 0.25)
+    assert power == pytest.approx(expected, rel=1e-4)
+
+
+def test_empty_window_raises():
+    time = np.linspace(0, 1.0, 11)
+    with pytest.raises(MeasurementError):
+        measure.mean_power(time, np.ones(11), -np.ones(11), 0.5, 0.5)
+    with pytest.raises(MeasurementError, match="outside"):
+        measure.mean_power(time, np.ones(11), -np.ones(11), 0.5, 1.5)

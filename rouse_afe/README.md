@@ -1,0 +1,71 @@
+# rouse_afe -- measurement package
+
+## 1 Design
+
+The package reads the raw files that the ngspice testbenches write and extracts the figures of the amplifier channel. The reader in `raw.py` takes binary and ascii files, real and complex plots, and several plots in one file. Vectors are keyed by lower-case name. The measurements in `measure.py` take numpy arrays, and `post.py` joins the two for each testbench.
+
+Every figure is printed as `name = number` on its own line. A missing file, a truncated or garbled raw file, a NaN, a value outside the sweep or a corner that is not crossed ends the run with a message on stderr and exit status 1, and nothing is printed to stdout.
+
+The reader checks that every plot holds exactly the data its header announces. A file cut off anywhere inside a plot raises `RawFileError`. Because spicelib's `RawRead` accepted some damaged files without an error, the package uses its own reader. These included a binary file with a wrong point count or flag, and a file holding only a header.
+
+## 2 Running
+
+A testbench writes its raw files into its run folder and then calls, from the project root:
+
+    SIGNOFF_DIR=run/folder python3 -m rouse_afe.post BENCH [options]
+
+When `SIGNOFF_DIR` is unset, the current folder is read. Node names are fixed by the testbenches, and each may be spelled in any ngspice form (`v(out)` or `out`, `i(vsup)` or `vsup#branch`) in any case.
+
+The contract with the testbenches is given in the table below.
+
+| BENCH | raw files and vectors | options | figures |
+| --- | --- | --- | --- |
+| `ac` | ac.raw: `frequency`, `v(out)`, `v(ep)`, `v(en)` | | `gain_db`, `fhp_hz`, `flp_hz` |
+| `noise` | noise.raw: `frequency`, `onoise_spectrum`; gain.raw as ac.raw | | `vn_in_uvrms`, `vn_out_uvrms` |
+| `thd` | thd.raw: `time`, `v(out)` | `--freq` (required), `--cycles 4`, `--harmonics 10` | `thd_pct` |
+| `psrr` | psrr_dm.raw: `frequency`, `v(out)`, `v(ep)`, `v(en)`; psrr_sup.raw: `frequency`, `v(out)`, `v(vdd)` | | `psrr_db` |
+| `power` | power.raw: `time`, `v(vdd)`, `i(vsup)` | | `power_uw` |
+| `function` | function.raw: `time`, `v(out)`, `v(ep)`, `v(en)` | `--freq` (required), `--cycles 4`, `--harmonics 10` | `gain_db` |
+| `loop` | loop.raw: `frequency`, `tv`, `ti` | | `pm_deg`, `ugf_hz` |
+| `startup` | startup.raw: `time`, `v(out)`, `v(vcm)`, `v(vp)` | `--tol 5e-3` | `settle_s`, `out_error_mv`, `vp_error_mv` |
+
+Each raw file must hold exactly one plot with the listed vectors, and other plots in the same file are ignored.
+
+## 3 Figures
+
+The figures are defined in the table below. H is the differential response v(out)/(v(ep) - v(en)).
+
+| figure | unit | definition |
+| --- | --- | --- |
+| `gain_db` (ac) | dB | 20 log10 \|H\| at 40 Hz |
+| `fhp_hz` | Hz | highest frequency below 40 Hz where \|H\| is 3.0103 dB under its 40 Hz value |
+| `flp_hz` | Hz | lowest frequency above 40 Hz where \|H\| is 3.0103 dB under its 40 Hz value |
+| `vn_out_uvrms` | uV | output noise density integrated from 0.5 Hz to 1 kHz |
+| `vn_in_uvrms` | uV | `vn_out_uvrms` divided by \|H\| at 40 Hz from gain.raw |
+| `thd_pct` | % | 100 sqrt(A2^2 + ... + AK^2)/A1 |
+| `psrr_db` | dB | 20 log10 of \|H\| over \|v(out)/v(vdd)\|, both at 100 Hz |
+| `power_uw` | uW | mean of -v(vdd) i(vsup) over the last half of the record |
+| `gain_db` (function) | dB | 20 log10 of the fitted amplitude of v(out) over that of v(ep) - v(en) |
+| `pm_deg` | deg | 180 plus the phase of T at the first crossing of \|T\| = 1 |
+| `ugf_hz` | Hz | frequency of that crossing |
+| `settle_s` | s | time from the start of the record after which \|v(out) - v(vcm)\| stays within `--tol` |
+| `out_error_mv` | mV | \|v(out) - v(vcm)\| at the end of the record |
+| `vp_error_mv` | mV | \|v(vp) - v(vcm)\| at the end of the record |
+
+The loop gain T is formed from the two injection loop gains as T = (Tv Ti - 1)/(Tv + Ti + 2), for a closed loop of 1/(1 + T). Its phase is unwrapped from the lowest frequency.
+
+## 4 Methods
+
+Magnitudes are interpolated linearly in dB against log frequency, and sweeps can be given in either order. The noise power density is integrated segment by segment as a power law between sweep points, which is exact for white and 1/f noise. The band ends are interpolated in the same way.
+
+Sine figures use the last `--cycles` whole cycles of the record. The record is resampled on a uniform grid by a cubic spline, because ngspice time steps are not uniform. An offset and harmonics 1 to `--harmonics` are then fitted by least squares. Linear resampling was found to leave a distortion floor near 0.02 % on a coarse time grid, against 2e-5 % for the spline.
+
+Power is averaged with trapezoid weights over the nonuniform time steps. Settling is found by linear interpolation of the last exit from the tolerance band.
+
+## 5 Tests
+
+The tests in `tests/` run the decks in `tests/cases/` with `ngspice -b` into a temporary folder, and they also use synthetic arrays and raw files. Raw files are never kept in the repository. The suite is run from the project root:
+
+    python3 -m pytest -q tests
+
+Python 3.11 with the packages in `requirements.txt` and ngspice on the path are needed.
