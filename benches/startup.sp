@@ -13,6 +13,7 @@
 .param tedge   = 1u
 .param tstop   = 2.0                     $ three settle-low time constants after release
 .param tmax    = 1m
+.param boost   = 1                       $ 0 holds settle low
 
 * ------------------------------------------------------------------
 * Supplies and references
@@ -20,7 +21,7 @@
 vsup    vdd     0       pwl(0 0 {tramp} {vdd})
 vcm     vcm     0       pwl(0 0 {tramp} 0.5)
 iref    vdd     iref    pwl(0 0 {tramp} 100n)
-vset    settle  0       pwl(0 0 {tramp} {vdd} {trelease} {vdd} {trelease+tedge} 0)
+vset    settle  0       pwl(0 0 {tramp} {boost*vdd} {trelease} {boost*vdd} {trelease+tedge} 0)
 
 * ------------------------------------------------------------------
 * Electrodes at rest, 10 kohm each

@@ -75,16 +75,16 @@ C {lab_pin.sym} 1780 -500 0 1 {name=l36 lab=vss}
 T {minimum switch, little charge on the gate nodes} 1500 -440 0 0 0.2 0.2 {}
 T {------------------------------------------------------------------
 Replicas} 400 -320 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 460 -200 0 0 {name=MRV[79:0] L=2 W=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 460 -200 0 0 {name=MRV[87:0] L=2 W=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 -230 0 1 {name=l37 lab=gv}
 C {lab_pin.sym} 440 -200 0 0 {name=l38 lab=gv}
 C {lab_pin.sym} 480 -170 0 1 {name=l39 lab=vcm}
 C {lab_pin.sym} 480 -200 0 1 {name=l40 lab=vcm}
-T {vcm pocket: 80 units of two 0.5 um fingers on one drain.
+T {vcm pocket: 88 units of two 0.5 um fingers on one drain.
 Fingers are L/10 of an element half, so R = 2 UT / I_sat
-with I_sat = I_rep / 160 less the L effect; the shared drains
+with I_sat = I_rep / 176 less the L effect; the shared drains
 keep their leakage under 3 % of I_rep at 70 C} 500 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1060 -200 0 0 {name=MRO[79:0] L=2 W=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1060 -200 0 0 {name=MRO[87:0] L=2 W=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1080 -230 0 1 {name=l41 lab=go}
 C {lab_pin.sym} 1040 -200 0 0 {name=l42 lab=go}
 C {lab_pin.sym} 1080 -170 0 1 {name=l43 lab=out}

@@ -4,6 +4,7 @@
 
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -67,12 +68,62 @@ def bench_ac(options):
             ("flp_hz",  f_lp)]
 
 
+# Device totals in ngspice's integrated noise plot, by block
+NOISE_GROUPS = {
+    "pair":       (r"\.xota\.xm[12]\.",),
+    "load":       (r"\.xota\.xm[34][a-e]\.",),
+    "pseudo":     (r"\.xpr\.xm(ra|rb|fa|fb)\.",),
+    "electrodes": (r"^rep$", r"^ren$"),
+}
+NOISE_PARTS = re.compile(r"[._](1overf|id|ig[bds]|rb[dps][bds]|rbpb|r[dgs]|thermal)$")
+
+
+def noise_groups(totals):
+    """Input power of each group of device totals, with the rest as the remainder."""
+    devices = {name: value for name, value in totals.items() if not NOISE_PARTS.search(name)}
+    powers = {group: 0.0 for group in NOISE_GROUPS}
+    for name, value in devices.items():
+        for group, patterns in NOISE_GROUPS.items():
+            if any(re.search(pattern, name) for pattern in patterns):
+                powers[group] += value ** 2
+                break
+    for group, power in powers.items():
+        if power == 0:
+            raise measure.MeasurementError(f"no device of the {group} group in the noise totals")
+    return powers
+
+
+def integrated_totals(file_name):
+    path = run_folder() / file_name
+    if not path.is_file():
+        raise RawFileError(f"{path}: no such raw file")
+    plot = find_plot(read_raw(path), "onoise_total", source=str(path))
+    totals = {}
+    for name in plot.vectors:
+        bare = re.sub(r"^v\((.*)\)$", r"\1", name)
+        if bare.startswith(("onoise_total.", "onoise_total_")):
+            totals[bare[len("onoise_total."):]] = float(np.real(plot.vector(name)[0]))
+    return float(np.real(plot.vector("onoise_total")[0])), totals
+
+
 def bench_noise(options):
     freq, density = load("noise.raw", "frequency", "onoise_spectrum")
     vn_out = measure.integrated_noise(freq, density, *NOISE_BAND)
     gain = 10 ** (measure.gain_db(*differential_response("gain.raw"), F_MID) / 20)
-    return [("vn_in_uvrms",  1e6 * vn_out / gain),
-            ("vn_out_uvrms", 1e6 * vn_out)]
+    figures = [("vn_in_uvrms",  1e6 * vn_out / gain),
+               ("vn_out_uvrms", 1e6 * vn_out)]
+
+    if not options.groups:
+        return figures
+
+    # ngspice integrates its totals over the sweep, which runs past the band
+    # at both ends, so the groups are shares of the band's figure
+    total, totals = integrated_totals("noise_total.raw")
+    powers = noise_groups(totals)
+    rest = max(total ** 2 - sum(powers.values()), 0.0)
+    for group, power in [*powers.items(), ("rest", rest)]:
+        figures.append((f"vn_{group}_uvrms", 1e6 * vn_out / gain * np.sqrt(power) / total))
+    return figures
 
 
 def bench_thd(options):
@@ -117,10 +168,24 @@ def bench_loop(options):
 
 def bench_startup(options):
     time, out, vcm, vp = load("startup.raw", "time", "v(out)", "v(vcm)", "v(vp)")
-    settled = measure.settling_time(time, out, vcm, options.tol)
+
+    # out can pass through vcm long before vp has charged, so the
+    # channel counts as settled only once both stay in the band
+    settled = max(measure.settling_time(time, out, vcm, options.tol),
+                  measure.settling_time(time, vp, vcm, options.tol))
     return [("settle_s",     settled),
             ("out_error_mv", 1e3 * abs(out[-1] - vcm[-1])),
             ("vp_error_mv",  1e3 * abs(vp[-1] - vcm[-1]))]
+
+
+def bench_step(options):
+    time, out, vcm = load("step.raw", "time", "v(out)", "v(vcm)")
+    after = time >= options.step
+    if not after.any():
+        raise measure.MeasurementError(f"the record ends before the step at {options.step} s")
+    recovered = measure.settling_time(time, out, vcm, options.tol, start=options.step)
+    return [("recovery_s",   recovered - options.step),
+            ("out_peak_mv",  1e3 * np.max(np.abs(out[after] - vcm[after])))]
 
 
 BENCHES = {
@@ -132,6 +197,7 @@ BENCHES = {
     "function": bench_function,
     "loop":     bench_loop,
     "startup":  bench_startup,
+    "step":     bench_step,
 }
 
 
@@ -153,6 +219,14 @@ def parser():
             bench.add_argument("--cycles", type=int, default=4,
                                help="whole cycles at the end of the record")
             bench.add_argument("--harmonics", type=int, default=10)
+        if name == "noise":
+            bench.add_argument("--groups", action="store_true",
+                               help="also split the noise by block from noise_total.raw")
+        if name == "step":
+            bench.add_argument("--step", type=float, required=True,
+                               help="time in s of the electrode step")
+            bench.add_argument("--tol", type=float, default=5e-3,
+                               help="recovery band around v(vcm) in V")
         if name == "startup":
             bench.add_argument("--tol", type=float, default=5e-3,
                                help="settling band around v(vcm) in V")

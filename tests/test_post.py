@@ -205,6 +205,18 @@ def test_startup_never_settles_fails(tmp_path):
     assert "never settles" in result.stderr
 
 
+@pytest.mark.parametrize("out_step, vp_step", [(0.2e-3, 0.6e-3), (0.6e-3, 0.2e-3)])
+def test_startup_waits_for_the_later_node(tmp_path, out_step, vp_step):
+    time = np.linspace(0, 1e-3, 1001)
+    vcm = np.full(time.size, 0.5)
+    write_ascii_raw(tmp_path / "startup.raw", "Transient Analysis", {
+        "time": time, "v(vcm)": vcm,
+        "v(out)": np.where(time < out_step, 0.0, 0.5),
+        "v(vp)": np.where(time < vp_step, 0.3, 0.5)})
+    printed = figures(run_post("startup", tmp_path, "--tol", "5e-3"))
+    assert printed["settle_s"] == pytest.approx(max(out_step, vp_step), abs=2e-6)
+
+
 # ------------------------------------------------------------------
 # Every contract in an empty folder
 # ------------------------------------------------------------------
@@ -224,3 +236,39 @@ def test_empty_folder_fails(tmp_path, bench, options):
     assert result.returncode == 1
     assert result.stdout == ""
     assert "no such raw file" in result.stderr
+
+
+# ------------------------------------------------------------------
+# Noise contributions by block
+# ------------------------------------------------------------------
+
+def noise_totals(scale):
+    # device totals and one of their parts, as ngspice names them
+    pair = "m.xdut.xcore.xota.xm1.msky130_fd_pr__pfet_01v8"
+    return {
+        pair: 3.0 * scale, pair + ".1overf": 2.9 * scale,
+        "m.xdut.xcore.xota.xm2.msky130_fd_pr__pfet_01v8": 4.0 * scale,
+        "m.xdut.xcore.xota.xm3a.msky130_fd_pr__nfet_01v8": 1.0 * scale,
+        "m.xdut.xcore.xpr.xmfb.msky130_fd_pr__nfet_01v8": 0.5 * scale,
+        "rep": 0.2 * scale, "rep_thermal": 0.2 * scale,
+        "m.xdut.xbuf.xm5.msky130_fd_pr__nfet_01v8": 0.1 * scale,
+    }
+
+
+@pytest.mark.parametrize("scale", [1e-6, 3e-6])
+def test_noise_groups_add_in_power(scale):
+    from rouse_afe.post import noise_groups
+    powers = noise_groups(noise_totals(scale))
+    assert np.sqrt(powers["pair"]) == pytest.approx(5.0 * scale)
+    assert np.sqrt(powers["load"]) == pytest.approx(1.0 * scale)
+    assert np.sqrt(powers["pseudo"]) == pytest.approx(0.5 * scale)
+    assert np.sqrt(powers["electrodes"]) == pytest.approx(0.2 * scale)
+
+
+def test_noise_group_missing_fails():
+    from rouse_afe.measure import MeasurementError
+    from rouse_afe.post import noise_groups
+    totals = noise_totals(1e-6)
+    del totals["rep"], totals["rep_thermal"]
+    with pytest.raises(MeasurementError):
+        noise_groups(totals)

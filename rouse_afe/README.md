@@ -48,7 +48,7 @@ The figures are defined in the table below. H is the differential response v(out
 | `gain_db` (function) | dB | 20 log10 of the fitted amplitude of v(out) over that of v(ep) - v(en) |
 | `pm_deg` | deg | 180 plus the phase of T at the first crossing of \|T\| = 1 |
 | `ugf_hz` | Hz | frequency of that crossing |
-| `settle_s` | s | time from the start of the record after which \|v(out) - v(vcm)\| stays within `--tol` |
+| `settle_s` | s | time from the start of the record after which both \|v(out) - v(vcm)\| and \|v(vp) - v(vcm)\| stay within `--tol` |
 | `out_error_mv` | mV | \|v(out) - v(vcm)\| at the end of the record |
 | `vp_error_mv` | mV | \|v(vp) - v(vcm)\| at the end of the record |
 
