@@ -96,12 +96,19 @@ step: setup netlist
 startup-low: setup netlist
 	-$(SIM) startup --corner tt --at boost=0 --at tstop=30 | head -1
 
-crossings: setup netlist
-	$(SIM) ac --corner ff_hot --at vdd=1.62 --samples 0 | head -1
-	$(SIM) ac --corner ss_cold --at vdd=1.98 --samples 0 | head -1
-	$(SIM) thd --corner ff_hot --at vdd=1.62 | head -1
-	$(SIM) startup --corner ss_cold --at vdd=1.98 | head -1
-	$(SIM) pr_element --corner ff_hot --at vdd=1.62 | head -1
+# Supply crossings by --at, skewed passives from two extra corners
+build/study/crossings.toml: $(CONFIG) studies/crossing_corners.toml
+	@mkdir -p $(@D)
+	cat $^ > $@
+
+crossings: setup netlist build/study/crossings.toml
+	@for bench in ac thd startup pr_element; do \
+	    $(SIM) $$bench --corner ff_hot --at vdd=1.62 --samples 0 | head -1; \
+	    $(SIM) $$bench --corner ss_cold --at vdd=1.98 --samples 0 | head -1; \
+	    for corner in ss_cold_passives_low ff_hot_passives_high; do \
+	        signoff sim build/study/crossings.toml $$bench --corner $$corner --samples 0 | head -1; \
+	    done; \
+	done
 
 clean:
 	rm -rf build

@@ -41,8 +41,8 @@ cload   out     0       5p
 .tran {tstep} {tstop} 0 {tstep}
 
 .control
-save v(out) v(ep) v(en)
+save v(out) v(vcm)
 run
-write thd.raw v(out) v(ep) v(en)
+write thd.raw v(out) v(vcm)
 .endc
 .end

@@ -84,7 +84,8 @@ fails outright, and medium where a budget or a margin is lost.
        inner diffusion, replica fingers one tenth as long sharing their
        drains.
      - pr_element block bench at ss_hot and ff_hot (element R, replica
-       leakage), thd bench at every corner.
+       leakage), thd bench at every corner with the output shift at
+       500 mVpp (``out_shift_mv``).
    * - 8
      - At power-up vp and vn move at I_sat / Cin, about 1 mV/s, and
        take minutes to reach vcm.

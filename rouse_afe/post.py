@@ -127,10 +127,16 @@ def bench_noise(options):
 
 
 def bench_thd(options):
-    time, out = load("thd.raw", "time", "v(out)")
-    thd = measure.thd_percent(time, out, options.freq, options.cycles,
-                              options.harmonics)
-    return [("thd_pct", thd)]
+    time, out, vcm = load("thd.raw", "time", "v(out)", "v(vcm)")
+    fit = (options.freq, options.cycles, options.harmonics)
+    thd = measure.thd_percent(time, out, *fit)
+
+    # the offset term of the fit against vcm gives the shift of the
+    # output's mean that the pseudo-resistor's rectification leaves
+    offset, _ = measure.harmonic_fit(time, out, *fit)
+    reference, _ = measure.harmonic_fit(time, vcm, *fit)
+    return [("thd_pct",      thd),
+            ("out_shift_mv", 1e3 * (offset - reference))]
 
 
 def bench_psrr(options):
@@ -188,6 +194,11 @@ def bench_step(options):
             ("out_peak_mv",  1e3 * np.max(np.abs(out[after] - vcm[after])))]
 
 
+def bench_oplog(options):
+    """A bench that prints its own figures: only its log is checked."""
+    return []
+
+
 BENCHES = {
     "ac":       bench_ac,
     "noise":    bench_noise,
@@ -198,6 +209,7 @@ BENCHES = {
     "loop":     bench_loop,
     "startup":  bench_startup,
     "step":     bench_step,
+    "oplog":    bench_oplog,
 }
 
 

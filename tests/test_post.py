@@ -120,8 +120,8 @@ def test_thd(simulate):
     result = run_post("thd", simulate("sine_harmonics.cir"),
                       "--freq", "10", "--cycles", "4")
     printed = figures(result)
-    assert printed == {"thd_pct": pytest.approx(100 * np.hypot(0.01, 0.005),
-                                                rel=0.01)}
+    assert printed == {"thd_pct": pytest.approx(100 * np.hypot(0.01, 0.005), rel=0.01),
+                       "out_shift_mv": pytest.approx(50.0, abs=0.01)}
 
 
 def test_thd_needs_frequency(simulate):

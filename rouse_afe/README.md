@@ -21,15 +21,17 @@ The contract with the testbenches is given in the table below.
 | BENCH | raw files and vectors | options | figures |
 | --- | --- | --- | --- |
 | `ac` | ac.raw: `frequency`, `v(out)`, `v(ep)`, `v(en)` | | `gain_db`, `fhp_hz`, `flp_hz` |
-| `noise` | noise.raw: `frequency`, `onoise_spectrum`; gain.raw as ac.raw | | `vn_in_uvrms`, `vn_out_uvrms` |
-| `thd` | thd.raw: `time`, `v(out)` | `--freq` (required), `--cycles 4`, `--harmonics 10` | `thd_pct` |
+| `noise` | noise.raw: `frequency`, `onoise_spectrum`; gain.raw as ac.raw; with `--groups`, noise_total.raw: ngspice's integrated totals | `--groups` | `vn_in_uvrms`, `vn_out_uvrms`; with `--groups`, `vn_pair_uvrms`, `vn_load_uvrms`, `vn_pseudo_uvrms`, `vn_electrodes_uvrms`, `vn_rest_uvrms` |
+| `thd` | thd.raw: `time`, `v(out)`, `v(vcm)` | `--freq` (required), `--cycles 4`, `--harmonics 10` | `thd_pct`, `out_shift_mv` |
 | `psrr` | psrr_dm.raw: `frequency`, `v(out)`, `v(ep)`, `v(en)`; psrr_sup.raw: `frequency`, `v(out)`, `v(vdd)` | | `psrr_db` |
 | `power` | power.raw: `time`, `v(vdd)`, `i(vsup)` | | `power_uw` |
 | `function` | function.raw: `time`, `v(out)`, `v(ep)`, `v(en)` | `--freq` (required), `--cycles 4`, `--harmonics 10` | `gain_db` |
 | `loop` | loop.raw: `frequency`, `tv`, `ti` | | `pm_deg`, `ugf_hz` |
 | `startup` | startup.raw: `time`, `v(out)`, `v(vcm)`, `v(vp)` | `--tol 5e-3` | `settle_s`, `out_error_mv`, `vp_error_mv` |
+| `step` | step.raw: `time`, `v(out)`, `v(vcm)` | `--step` (required), `--tol 5e-3` | `recovery_s`, `out_peak_mv` |
+| `oplog` | none | | none; only the log is checked |
 
-Each raw file must hold exactly one plot with the listed vectors, and other plots in the same file are ignored.
+Each raw file must hold exactly one plot with the listed vectors, and other plots in the same file are ignored. Every bench first reads the run's run.log, when there is one, and fails if ngspice fell back to a transient operating point.
 
 ## 3 Figures
 
@@ -43,6 +45,8 @@ The figures are defined in the table below. H is the differential response v(out
 | `vn_out_uvrms` | uV | output noise density integrated from 0.5 Hz to 1 kHz |
 | `vn_in_uvrms` | uV | `vn_out_uvrms` divided by \|H\| at 40 Hz from gain.raw |
 | `thd_pct` | % | 100 sqrt(A2^2 + ... + AK^2)/A1 |
+| `out_shift_mv` | mV | fitted offset of v(out) less that of v(vcm), over the same cycles |
+| `vn_GROUP_uvrms` | uV | `vn_in_uvrms` times the share of the group's devices in ngspice's integrated output noise, added in power |
 | `psrr_db` | dB | 20 log10 of \|H\| over \|v(out)/v(vdd)\|, both at 100 Hz |
 | `power_uw` | uW | mean of -v(vdd) i(vsup) over the last half of the record |
 | `gain_db` (function) | dB | 20 log10 of the fitted amplitude of v(out) over that of v(ep) - v(en) |
@@ -51,6 +55,8 @@ The figures are defined in the table below. H is the differential response v(out
 | `settle_s` | s | time from the start of the record after which both \|v(out) - v(vcm)\| and \|v(vp) - v(vcm)\| stay within `--tol` |
 | `out_error_mv` | mV | \|v(out) - v(vcm)\| at the end of the record |
 | `vp_error_mv` | mV | \|v(vp) - v(vcm)\| at the end of the record |
+| `recovery_s` | s | time from `--step` after which \|v(out) - v(vcm)\| stays within `--tol` |
+| `out_peak_mv` | mV | largest \|v(out) - v(vcm)\| after `--step` |
 
 The loop gain T is formed from the two injection loop gains as T = (Tv Ti - 1)/(Tv + Ti + 2), for a closed loop of 1/(1 + T). Its phase is unwrapped from the lowest frequency.
 
