@@ -4,6 +4,12 @@
 .include spice/afe_channel.spice
 
 * ------------------------------------------------------------------
+* Record length, in time constants of the loop at 16 kHz
+* ------------------------------------------------------------------
+.param tloop   = 10u
+.param tstop   = {2000*tloop}
+
+* ------------------------------------------------------------------
 * Supplies and references
 * ------------------------------------------------------------------
 vsup    vdd     0       {vdd}
@@ -28,9 +34,11 @@ cload   out     0       5p
 * ------------------------------------------------------------------
 * Analysis
 * ------------------------------------------------------------------
+.tran {tloop} {tstop} 0 {tloop}
+
 .control
 save v(vdd) i(vsup)
-tran 10u 20m 0 10u
+run
 write power.raw v(vdd) i(vsup)
 .endc
 .end

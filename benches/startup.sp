@@ -11,7 +11,7 @@
 .param tramp   = 100u                    $ supply and reference ramp
 .param trelease = 0.5                    $ settle falls
 .param tedge   = 1u
-.param tstop   = 2.0                     $ three settle-low time constants after release
+.param tstop   = 2.0                     $ three high-pass time constants after release
 .param tmax    = 1m
 .param boost   = 1                       $ 0 holds settle low
 
