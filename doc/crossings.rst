@@ -1,6 +1,6 @@
-===========================
+==========================
 rouse-afe corner crossings
-===========================
+==========================
 
 1. Runs
 =======

@@ -1,6 +1,6 @@
-=====================================
+======================================
 rouse-afe biopotential channel, SKY130
-=====================================
+======================================
 
 1. Description
 ==============
@@ -121,6 +121,13 @@ drawn yet, so no figure is extracted.
      - 0.105
      - 0.112
      - 0.187
+   * - Output shift at 500 mVpp, 10 Hz (mV)
+     - no row
+     - 5.6
+     - 5.7
+     - 18.4
+     - 6.1
+     - 18.1
    * - Supply rejection at 100 Hz, input-referred (dB)
      - at least 50
      - 103.2
@@ -150,7 +157,10 @@ drawn yet, so no figure is extracted.
      - 0.14
      - 0.20
 
-The supply power is 11.4 uW at 1.8 V and 27 C (limit 15 uW), with the
+The output shift is the mean of out less vcm over the THD record, left
+by the out-pocket junction of PR_f that leaks only while out is below
+vn. It comes from a separate run of the thd bench at each corner. The
+supply power is 11.4 uW at 1.8 V and 27 C (limit 15 uW), with the
 bench current excluded, from the power bench at tt. Over 30 fixed-seed
 mismatch samples at tt the high-pass corner lies between 0.287 and
 0.368 Hz, the gain between 39.91 and 40.00 dB and the output offset
@@ -165,7 +175,7 @@ until its own corner, Cin times the PR_r resistance, at a few millihertz.
 
 The table is printed by ``make op`` from the op bench, at rest and over
 two cycles of a 500 mVpp output at 10 Hz. Each margin is the device's
-|VDS| less the model's |VDSAT|, and every one must be at least 150 mV.
+magnitude of VDS less that of the model's VDSAT, and every one must be at least 150 mV.
 
 .. list-table::
    :header-rows: 1
@@ -209,7 +219,10 @@ two cycles of a 500 mVpp output at 10 Hz. Each margin is the device's
 
 The ac bench prints the DC current through PR_f at every corner. It is
 largest at ss_hot, 0.077 fA, against an element saturation current of
-about 120 fA.
+about 120 fA. Note that the kit's cards have gate tunnelling switched
+off, so the 4000 um2 of pair gate on vp and vn leaks nothing in these
+runs. That leakage must be bounded from foundry data against the 20 fA
+budget for DC current into vp or vn.
 
 5. Noise
 ========

@@ -1,6 +1,6 @@
-==================================
+===================================
 rouse-afe design review of the plan
-==================================
+===================================
 
 1. Method
 =========

@@ -1,6 +1,6 @@
-==========================
+=========================
 rouse-afe design failures
-==========================
+=========================
 
 Each entry is a failure met while the channel was built, with its cause
 and the fix now in the design or the benches.

@@ -167,10 +167,13 @@ def test_thd_uniform_grid():
     assert thd == pytest.approx(THD_EXPECTED, rel=1e-3)
 
 
+def random_grid(seed, shortest, longest, count):
+    steps = np.random.default_rng(seed).uniform(shortest, longest, count)
+    return np.concatenate(([0.0], np.cumsum(steps)))
+
+
 def test_thd_nonuniform_grid():
-    generator = np.random.default_rng(7)
-    steps = generator.uniform(0.05e-3, 1.5e-3, 600)
-    time = np.concatenate(([0.0], np.cumsum(steps)))
+    time = random_grid(7, 0.05e-3, 1.5e-3, 600)
     assert time[-1] > 0.4
     thd = measure.thd_percent(time, distorted_sine(time), 10.0, 4)
     assert thd == pytest.approx(THD_EXPECTED, rel=1e-2)
@@ -178,9 +181,7 @@ def test_thd_nonuniform_grid():
 
 def test_thd_floor_on_coarse_grid():
     # Linear resampling alone reads about 0.02 % here.
-    generator = np.random.default_rng(11)
-    steps = generator.uniform(0.5e-3, 3e-3, 250)
-    time = np.concatenate(([0.0], np.cumsum(steps)))
+    time = random_grid(11, 0.5e-3, 3e-3, 250)
     thd = measure.thd_percent(time, np.sin(2 * np.pi * 10.0 * time), 10.0, 4)
     assert thd < 1e-3
 

@@ -123,21 +123,11 @@ GARBLES = {
 }
 
 
-@pytest.mark.parametrize("garble", GARBLES)
-def test_garbled_binary_header_raises(simulate, tmp_path, garble):
-    data = (simulate("bandpass_a.cir") / "ac.raw").read_bytes()
-    old, new = GARBLES[garble]
-    assert data.count(old) == 1
-    path = tmp_path / "garbled.raw"
-    path.write_bytes(data.replace(old, new))
-    with pytest.raises(RawFileError):
-        read_raw(path)
-
-
-@pytest.mark.parametrize("garble", [name for name in GARBLES
-                                    if name != "data marker"])
-def test_garbled_ascii_header_raises(simulate, tmp_path, garble):
-    data = (simulate("bandpass_a.cir") / "ac_ascii.raw").read_bytes()
+@pytest.mark.parametrize("file_name, garble",
+                         [("ac.raw", name) for name in GARBLES]
+                         + [("ac_ascii.raw", name) for name in GARBLES if name != "data marker"])
+def test_garbled_header_raises(simulate, tmp_path, file_name, garble):
+    data = (simulate("bandpass_a.cir") / file_name).read_bytes()
     old, new = GARBLES[garble]
     assert data.count(old) == 1
     path = tmp_path / "garbled.raw"
