@@ -14,7 +14,7 @@ BLOCKS     := ota_open ota_noise pr_element bias_out buf_load
 CORNERS    := tt ss_cold ss_hot ff_cold ff_hot
 
 .PHONY: all setup netlist results test signoff pending blocks op gmin \
-        step startup-low crossings clean
+        step startup-low crossings plots clean
 
 all: results
 
@@ -109,6 +109,10 @@ crossings: setup netlist build/study/crossings.toml
 	        signoff sim build/study/crossings.toml $$bench --corner $$corner --samples 0 | head -1; \
 	    done; \
 	done
+
+# Datasheet curves from the folders of the last signoff run
+plots: setup
+	$(PYTHON) -m rouse_afe.plots build/signoff/channel/spec doc/img
 
 clean:
 	rm -rf build

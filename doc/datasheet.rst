@@ -392,9 +392,9 @@ whose feedback factor is about 1/105 and whose margin is above 88 deg.
 9. Curves
 =========
 
-The curves are drawn by ``python3 -m rouse_afe.plots`` from the folders
-of the run ``signoff run signoff/channel.toml``, and are committed as
-generated files.
+The curves are drawn by ``make plots`` (``python3 -m rouse_afe.plots``)
+from the folders of the run ``signoff run signoff/channel.toml``, and
+are committed as generated files.
 
 .. image:: img/gain.png
 
