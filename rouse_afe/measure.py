@@ -225,6 +225,11 @@ def harmonic_fit(time, signal, frequency, cycles, harmonics=10):
 
 def thd_percent(time, signal, frequency, cycles, harmonics=10):
     _, phasors = harmonic_fit(time, signal, frequency, cycles, harmonics)
+    return thd_of(phasors)
+
+
+def thd_of(phasors):
+    """THD in % of fitted harmonic phasors, fundamental first."""
     amplitudes = np.abs(phasors)
     if amplitudes[0] == 0:
         raise MeasurementError("no fundamental in the record")

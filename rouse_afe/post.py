@@ -128,14 +128,13 @@ def bench_noise(options):
 
 def bench_thd(options):
     time, out, vcm = load("thd.raw", "time", "v(out)", "v(vcm)")
-    fit = (options.freq, options.cycles, options.harmonics)
-    thd = measure.thd_percent(time, out, *fit)
+    offset, phasors = measure.harmonic_fit(time, out, options.freq, options.cycles,
+                                           options.harmonics)
 
     # the offset term of the fit against vcm gives the shift of the
     # output's mean that the pseudo-resistor's rectification leaves
-    offset, _ = measure.harmonic_fit(time, out, *fit)
-    reference, _ = measure.harmonic_fit(time, vcm, *fit)
-    return [("thd_pct",      thd),
+    reference = measure.window_mean(time, vcm, time[-1] - options.cycles / options.freq)
+    return [("thd_pct",      measure.thd_of(phasors)),
             ("out_shift_mv", 1e3 * (offset - reference))]
 
 
