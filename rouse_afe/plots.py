@@ -10,14 +10,14 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from rouse_afe.raw import find_plot, read_raw
+from rouse_afe.raw import plot_holding
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 STYLE   = {"figsize": (6.0, 3.6), "dpi": 110}
 
 
 def vectors(path, *names):
-    plot = find_plot(read_raw(path), *names, source=str(path))
+    plot = plot_holding(path, *names)
     return [plot.vector(name) for name in names]
 
 

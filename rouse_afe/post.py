@@ -15,7 +15,7 @@ for variable in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
 import numpy as np
 
 from rouse_afe import measure
-from rouse_afe.raw import RawFileError, find_plot, read_raw
+from rouse_afe.raw import RawFileError, plot_holding
 
 F_MID      = 40.0                     # Hz, mid-band reference
 F_PSRR     = 100.0                    # Hz
@@ -43,10 +43,7 @@ def check_operating_point():
 
 def load(file_name, *names):
     """Vectors `names` from the one plot of a raw file that holds them."""
-    path = run_folder() / file_name
-    if not path.is_file():
-        raise RawFileError(f"{path}: no such raw file")
-    plot = find_plot(read_raw(path), *names, source=str(path))
+    plot = plot_holding(run_folder() / file_name, *names)
     return [plot.vector(name) for name in names]
 
 
@@ -94,10 +91,7 @@ def noise_groups(totals):
 
 
 def integrated_totals(file_name):
-    path = run_folder() / file_name
-    if not path.is_file():
-        raise RawFileError(f"{path}: no such raw file")
-    plot = find_plot(read_raw(path), "onoise_total", source=str(path))
+    plot = plot_holding(run_folder() / file_name, "onoise_total")
     totals = {}
     for name in plot.vectors:
         bare = re.sub(r"^v\((.*)\)$", r"\1", name)

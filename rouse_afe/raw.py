@@ -87,6 +87,14 @@ def find_plot(plots, *names, source="raw file"):
     return matches[0]
 
 
+def plot_holding(path, *names):
+    """The one plot of the raw file at `path` that holds every vector in `names`."""
+    path = Path(path)
+    if not path.is_file():
+        raise RawFileError(f"{path}: no such raw file")
+    return find_plot(read_raw(path), *names, source=str(path))
+
+
 # ------------------------------------------------------------------
 # Reader
 # ------------------------------------------------------------------
