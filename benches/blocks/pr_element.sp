@@ -45,7 +45,8 @@ echo "irep_out_pa = $&irep_o"
 echo "vgs_rep_mv = $&vgs_mv"
 alter vunit dc = vgv
 op
-let replica_units = 88                   $ units in MRV of afe_pr
+* units in MRV of afe_pr
+let replica_units = 88
 let irep_again = @m.xdut.xmsv2.msky130_fd_pr__pfet_01v8[id]
 let leak_pct = abs(@m.xunit.msky130_fd_pr__nfet_01v8[ibd]*replica_units/irep_again)*100
 echo "replica_leak_pct = $&leak_pct"
