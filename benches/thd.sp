@@ -8,7 +8,7 @@
 * ------------------------------------------------------------------
 .param fsig    = 10
 .param vpp     = 5m
-.param warm    = 40                      $ cycles, five high-pass time constants at 0.2 Hz
+.param warm    = 100                     $ cycles before the kept ones
 .param cycles  = 4                       $ cycles kept for the fit
 .param tstop   = {(warm+cycles)/fsig}
 .param tstep   = {1/(fsig*400)}

@@ -193,6 +193,18 @@ def harmonic_fit(time, signal, frequency, cycles, harmonics=10):
     The phasor X_k gives the term Re(X_k exp(j 2 pi k f t)), so its angle
     is the phase of a cosine referred to t = 0.
     """
+    offset, _, phasors = harmonic_ramp_fit(time, signal, frequency, cycles,
+                                           harmonics, ramp=False)
+    return offset, phasors
+
+
+def harmonic_ramp_fit(time, signal, frequency, cycles, harmonics=10, ramp=True):
+    """Offset at the window's end, slope in units/s and harmonic phasors.
+
+    With ramp, a straight drift of the mean over the window is fitted
+    beside the harmonics, so a mean that still settles neither leaks into
+    the harmonics nor hides in the offset.
+    """
     if not (frequency > 0 and cycles >= 1 and cycles == int(cycles)
             and harmonics >= 1):
         raise MeasurementError("fit needs a positive frequency, a whole "
@@ -214,13 +226,17 @@ def harmonic_fit(time, signal, frequency, cycles, harmonics=10):
     grid = start + (np.arange(count) + 0.5) * (duration / count)
     resampled = CubicSpline(time[first:], signal[first:])(grid)
 
-    # least-squares fit of offset and harmonics
+    # least-squares fit of offset, drift and harmonics
     phase = 2 * np.pi * frequency * np.outer(grid, np.arange(1, harmonics + 1))
-    basis = np.column_stack([np.ones(count), np.cos(phase), np.sin(phase)])
+    columns = [np.ones(count), np.cos(phase), np.sin(phase)]
+    if ramp:
+        columns.append((grid - stop)[:, None])
+    basis = np.column_stack(columns)
     coefficients, *_ = np.linalg.lstsq(basis, resampled, rcond=None)
     cosine = coefficients[1:harmonics + 1]
-    sine = coefficients[harmonics + 1:]
-    return float(coefficients[0]), cosine - 1j * sine
+    sine = coefficients[harmonics + 1:2 * harmonics + 1]
+    slope = float(coefficients[-1]) if ramp else 0.0
+    return float(coefficients[0]), slope, cosine - 1j * sine
 
 
 def thd_percent(time, signal, frequency, cycles, harmonics=10):

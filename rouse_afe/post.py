@@ -122,14 +122,16 @@ def bench_noise(options):
 
 def bench_thd(options):
     time, out, vcm = load("thd.raw", "time", "v(out)", "v(vcm)")
-    offset, phasors = measure.harmonic_fit(time, out, options.freq, options.cycles,
-                                           options.harmonics)
+    offset, slope, phasors = measure.harmonic_ramp_fit(
+        time, out, options.freq, options.cycles, options.harmonics)
 
-    # the offset term of the fit against vcm gives the shift of the
-    # output's mean that the pseudo-resistor's rectification leaves
+    # the offset of the fit against vcm gives the shift of the output's
+    # mean that the pseudo-resistor's rectification leaves, and its slope
+    # says whether the warm-up let that shift settle
     reference = measure.window_mean(time, vcm, time[-1] - options.cycles / options.freq)
-    return [("thd_pct",      measure.thd_of(phasors)),
-            ("out_shift_mv", 1e3 * (offset - reference))]
+    return [("thd_pct",       measure.thd_of(phasors)),
+            ("out_shift_mv",  1e3 * (offset - reference)),
+            ("out_drift_mv",  1e3 * slope / options.freq)]
 
 
 def bench_psrr(options):

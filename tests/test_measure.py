@@ -200,6 +200,23 @@ def test_thd_repeated_time_point():
     assert thd == pytest.approx(THD_EXPECTED, rel=1e-3)
 
 
+@pytest.mark.parametrize("slope", [0.04, -0.1])
+def test_ramp_fit_slope_and_end_offset(slope):
+    time = np.linspace(0, 0.5, 5001)
+    signal = distorted_sine(time) + slope * time
+    offset, fitted, phasors = measure.harmonic_ramp_fit(time, signal, 10.0, 4)
+    assert fitted == pytest.approx(slope, rel=1e-3)
+    assert offset == pytest.approx(0.9 + slope * 0.5, abs=1e-5)
+    assert measure.thd_of(phasors) == pytest.approx(THD_EXPECTED, rel=1e-3)
+
+
+def test_fit_without_ramp_mistakes_drift_for_offset():
+    time = np.linspace(0, 0.5, 5001)
+    signal = distorted_sine(time) + 0.1 * time
+    offset, _ = measure.harmonic_fit(time, signal, 10.0, 4)
+    assert offset == pytest.approx(0.9 + 0.1 * 0.3, abs=1e-4)
+
+
 def test_sine_fit_amplitude_and_phase():
     time = np.linspace(0.013, 0.813, 4001)
     phase = 2 * np.pi * 10.0 * time

@@ -121,7 +121,17 @@ def test_thd(simulate):
                       "--freq", "10", "--cycles", "4")
     printed = figures(result)
     assert printed == {"thd_pct": pytest.approx(100 * np.hypot(0.01, 0.005), rel=0.01),
-                       "out_shift_mv": pytest.approx(50.0, abs=0.01)}
+                       "out_shift_mv": pytest.approx(50.0, abs=0.01),
+                       "out_drift_mv": pytest.approx(0.0, abs=0.01)}
+
+
+def test_thd_on_a_ramp(simulate):
+    # 0.1 V/s under a 10 Hz tone: 10 mV a cycle, and 0.95 V at the end
+    printed = figures(run_post("thd", simulate("sine_ramp.cir"),
+                               "--freq", "10", "--cycles", "4"))
+    assert printed["out_drift_mv"] == pytest.approx(10.0, rel=0.01)
+    assert printed["out_shift_mv"] == pytest.approx(100.0, abs=0.2)
+    assert printed["thd_pct"] == pytest.approx(1.0, rel=0.02)
 
 
 def test_thd_needs_frequency(simulate):
