@@ -14,7 +14,8 @@
 * ------------------------------------------------------------------
 vsup    vdd     0       {vdd}
 vcm     vcm     0       0.5
-iref    vdd     iref    100n
+vref    vddref  0       {vdd}
+iref    vddref  iref    100n                 $ own source, so vsup carries the channel alone
 vset    settle  0       0
 
 * ------------------------------------------------------------------
