@@ -5,16 +5,22 @@
 PDK_ROOT   ?= /opt/pdk
 PYTHON     ?= python3
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC      := magic -dnull -noconsole -rcfile $(MAGICRC)
 CONFIG     := signoff/channel.toml
+CONFIGS    := signoff/channel.toml signoff/core.toml
 SIM        := signoff sim $(CONFIG)
 CELLS      := afe_ota afe_pr afe_caps afe_bias afe_buf
-NETLISTS   := $(patsubst %,build/netlist/%.spice,$(CELLS))
+CORE_CELLS := afe_ota afe_pr afe_caps
+NETLISTS   := $(patsubst %,build/netlist/%.spice,$(CELLS)) build/netlist/afe_core.spice
+LAYOUTS    := $(wildcard layout/*.tcl)
 BENCHES    := ac noise thd psrr power function loop startup
-BLOCKS     := ota_open ota_noise pr_element bias_out buf_load
+BLOCKS     := ota_open ota_noise pr_element replica_loop bias_out buf_load
+SHORT      := ota_open bias_out buf_load pr_element replica_loop
 CORNERS    := tt ss_cold ss_hot ff_cold ff_hot
 
-.PHONY: all setup netlist results test signoff pending blocks op gmin \
-        step startup-low crossings plots clean
+.PHONY: all setup netlist layout results test signoff pending blocks op gmin \
+        abstol step startup-low crossings margin mismatch-hot plots clean
 
 all: results
 
@@ -44,6 +50,27 @@ build/netlist/%.spice: cells/%.sch
 	    -o $(CURDIR)/$(@D) -N $(@F) $< > $(@D)/$*.log 2>&1
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $*"; exit 1; }
 
+# The core's schematic: the three leaves and the hand-written level,
+# without the estimated wire loads that the drawn core replaces
+build/netlist/afe_core.spice: $(patsubst %,build/netlist/%.spice,$(CORE_CELLS)) spice/afe_core.spice
+	{ echo "* afe_core -- assembled by make from the leaf netlists"; \
+	  for leaf in $(CORE_CELLS); do \
+	      sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
+	          build/netlist/$$leaf.spice; \
+	  done; \
+	  grep -v -e '^\.include' -e '^xwires' spice/afe_core.spice; } > $@
+
+# ------------------------------------------------------------------
+# Layout of the core
+# ------------------------------------------------------------------
+
+layout: build/gds/afe_core.gds
+
+build/gds/afe_core.gds: $(LAYOUTS) $(NETLISTS)
+	@mkdir -p $(@D)
+	$(MAGIC) layout/afe_core.tcl > build/gds/afe_core.log 2>&1 || { tail -20 build/gds/afe_core.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@"; tail -20 build/gds/afe_core.log; exit 1; }
+
 # ------------------------------------------------------------------
 # Main job: every channel bench at tt
 # ------------------------------------------------------------------
@@ -55,13 +82,14 @@ results: setup netlist
 # Tests and sign-off
 # ------------------------------------------------------------------
 
-test: setup netlist
+test: setup netlist layout
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory signoff
 
-signoff: setup netlist
-	signoff run $(CONFIG)
-	@$(MAKE) --no-print-directory pending
+# Every configuration runs, and the first one that fails fails the target
+signoff: setup netlist layout
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"
@@ -102,12 +130,35 @@ build/study/crossings.toml: $(CONFIG) studies/crossing_corners.toml
 	cat $^ > $@
 
 crossings: setup netlist build/study/crossings.toml
-	@for bench in ac thd startup pr_element; do \
+	@for bench in $(SHORT) ac thd startup; do \
 	    $(SIM) $$bench --corner ff_hot --at vdd=1.62 --samples 0 | head -1; \
 	    $(SIM) $$bench --corner ss_cold --at vdd=1.98 --samples 0 | head -1; \
 	    for corner in ss_cold_passives_low ff_hot_passives_high; do \
 	        signoff sim build/study/crossings.toml $$bench --corner $$corner --samples 0 | head -1; \
 	    done; \
+	done
+
+# The element beyond the range's edge, at ff, 1.98 V and 85 C
+margin: setup netlist
+	@for temp in 70 85; do $(SIM) pr_element --corner ff_hot --at temp=$$temp | head -1; done
+
+# Mismatch where the junctions leak most, 30 fixed-seed samples
+mismatch-hot: setup netlist
+	@mkdir -p build/study
+	@for corner in ss_hot ff_hot; do \
+	    $(SIM) ac --corner $$corner --samples 30 > build/study/mismatch_$$corner.txt; \
+	    grep -v '^row' build/study/mismatch_$$corner.txt | head -40; \
+	done
+
+# The ac and thd benches with abstol a decade under its 1 pA default
+build/study/abstol.toml: $(CONFIG)
+	@mkdir -p $(@D)
+	sed 's/gmin=1e-18/gmin=1e-18 abstol=1e-13/' $< > $@
+
+abstol: setup netlist build/study/abstol.toml
+	@for bench in ac thd; do \
+	    $(SIM) $$bench --corner tt --samples 0 | head -1; \
+	    signoff sim build/study/abstol.toml $$bench --corner tt --samples 0 | head -1; \
 	done
 
 # Datasheet curves from the folders of the last signoff run
