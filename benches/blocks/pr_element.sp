@@ -1,4 +1,4 @@
-* pr_element.sp -- afe_pr element conductance, I_sat and replica current
+* pr_element.sp -- afe_pr element, replica loops and settle boost
 * ------------------------------------------------------------------
 
 * ------------------------------------------------------------------
@@ -14,8 +14,9 @@ vout  out   0    0.5
 xdut  vdd 0 vcm settle vp vn out ib afe_pr
 
 * one replica unit outside the cell, held at the replica's bias, for its drain leakage
-vunit unit  0    0.6
-xunit unit unit vcm vcm sky130_fd_pr__nfet_01v8 L=2 W=1 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
+vunit unit  0    0.9
+vugate ugate 0   0.5
+xunit unit ugate vcm vcm sky130_fd_pr__nfet_01v8 L=3 W=1 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
 
 * ------------------------------------------------------------------
 * Measurements
@@ -35,20 +36,104 @@ let isat_neg = abs(i(vn)[0])*1e15
 echo "isat_pos_fa = $&isat_pos"
 echo "isat_neg_fa = $&isat_neg"
 
+* replica loops at rest, settle low
 op
-let irep_v = @m.xdut.xmsv2.msky130_fd_pr__pfet_01v8[id]*1e12
-let irep_o = @m.xdut.xmso2.msky130_fd_pr__pfet_01v8[id]*1e12
-let vgs_mv = (v(xdut.gv)-v(vcm))*1000
+let irep_v = @m.xdut.xmsv2.msky130_fd_pr__pfet_01v8[id]
+let irep_o = @m.xdut.xmso2.msky130_fd_pr__pfet_01v8[id]
+let irep_v_pa = irep_v*1e12
+let irep_o_pa = irep_o*1e12
+let vgs_v = (v(xdut.gv)-v(vcm))*1000
+let vgs_o = (v(xdut.go)-v(out))*1000
+let vds_v = (v(xdut.dv)-v(vcm))*1000
+let vds_o = (v(xdut.do)-v(out))*1000
+let vds_min = vds_v
+if vds_o < vds_min
+  let vds_min = vds_o
+end
+let ifol_v = @m.xdut.xmskv.msky130_fd_pr__nfet_01v8[id]*1e9
+let ifol_o = @m.xdut.xmsko.msky130_fd_pr__nfet_01v8[id]*1e9
+let ifol_max = ifol_v
+if ifol_o > ifol_max
+  let ifol_max = ifol_o
+end
+let vdv = v(xdut.dv)
 let vgv = v(xdut.gv)
-echo "irep_vcm_pa = $&irep_v"
-echo "irep_out_pa = $&irep_o"
-echo "vgs_rep_mv = $&vgs_mv"
-alter vunit dc = vgv
+set irep_vcm = "$&irep_v"
+set irep_out = "$&irep_o"
+echo "irep_vcm_pa = $&irep_v_pa"
+echo "irep_out_pa = $&irep_o_pa"
+echo "vgs_rep_mv = $&vgs_v"
+echo "vgs_rep_vcm_mv = $&vgs_v"
+echo "vgs_rep_out_mv = $&vgs_o"
+echo "vds_rep_vcm_mv = $&vds_v"
+echo "vds_rep_out_mv = $&vds_o"
+echo "vds_rep_mv = $&vds_min"
+echo "ifollow_vcm_na = $&ifol_v"
+echo "ifollow_out_na = $&ifol_o"
+echo "ifollow_na = $&ifol_max"
+
+* drain leakage of the replica array at its own bias
+alter vunit dc = vdv
+alter vugate dc = vgv
 op
 * units in MRV of afe_pr
-let replica_units = 88
-let irep_again = @m.xdut.xmsv2.msky130_fd_pr__pfet_01v8[id]
-let leak_pct = abs(@m.xunit.msky130_fd_pr__nfet_01v8[ibd]*replica_units/irep_again)*100
+let replica_units = 100
+let leak_pct = abs(@m.xunit.msky130_fd_pr__nfet_01v8[ibd]*replica_units/$irep_vcm)*100
 echo "replica_leak_pct = $&leak_pct"
+
+* drain and gate-line margins to either rail, out at both ends of its swing
+set margin = 10
+foreach level 0.25 0.75
+  alter vout dc = $level
+  op
+  let margin = $margin
+  foreach node dv do gv go
+    let vnode = v(xdut.$node)
+    if v(vdd) - vnode < margin
+      let margin = v(vdd) - vnode
+    end
+    if vnode < margin
+      let margin = vnode
+    end
+  end
+  set margin = "$&margin"
+end
+let margin_mv = $margin*1000
+echo "node_margin_mv = $&margin_mv"
+
+* settle high, out at the top of its swing
+alter vset dc = $&v(vdd)
+alter vout dc = 0.75
+op
+let vds_sv = (v(xdut.dv)-v(vcm))*1000
+let vds_so = (v(xdut.do)-v(out))*1000
+let vds_settle = vds_sv
+if vds_so < vds_settle
+  let vds_settle = vds_so
+end
+let head_v = (v(vdd)-v(xdut.dv))*1000
+let head_o = (v(vdd)-v(xdut.do))*1000
+let headroom = head_v
+if head_o < headroom
+  let headroom = head_o
+end
+* the follower short carries the sink current from drain to gate line
+let ishort_v = @m.xdut.xmdsv.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xmdpv.msky130_fd_pr__pfet_01v8[id]
+let ishort_o = @m.xdut.xmdso.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xmdpo.msky130_fd_pr__pfet_01v8[id]
+let iboost_v = @m.xdut.xmbv.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xmsv2.msky130_fd_pr__pfet_01v8[id] - ishort_v
+let iboost_o = @m.xdut.xmbo.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xmso2.msky130_fd_pr__pfet_01v8[id] - ishort_o
+let ratio_v = iboost_v/$irep_vcm
+let ratio_o = iboost_o/$irep_out
+let ratio = ratio_v
+if ratio_o < ratio
+  let ratio = ratio_o
+end
+echo "vds_rep_settle_vcm_mv = $&vds_sv"
+echo "vds_rep_settle_out_mv = $&vds_so"
+echo "vds_rep_settle_mv = $&vds_settle"
+echo "boost_ratio_vcm = $&ratio_v"
+echo "boost_ratio_out = $&ratio_o"
+echo "boost_ratio = $&ratio"
+echo "boost_headroom_mv = $&headroom"
 .endc
 .end
