@@ -10,7 +10,7 @@ SIM        := signoff sim $(CONFIG)
 CELLS      := afe_ota afe_pr afe_caps afe_bias afe_buf
 NETLISTS   := $(patsubst %,build/netlist/%.spice,$(CELLS))
 BENCHES    := ac noise thd psrr power function loop startup
-BLOCKS     := ota_open ota_noise pr_element bias_out buf_load
+BLOCKS     := ota_open ota_noise pr_element replica_loop bias_out buf_load
 CORNERS    := tt ss_cold ss_hot ff_cold ff_hot
 
 .PHONY: all setup netlist results test signoff pending blocks op gmin \
@@ -102,7 +102,7 @@ build/study/crossings.toml: $(CONFIG) studies/crossing_corners.toml
 	cat $^ > $@
 
 crossings: setup netlist build/study/crossings.toml
-	@for bench in ac thd startup pr_element; do \
+	@for bench in ac thd startup pr_element replica_loop; do \
 	    $(SIM) $$bench --corner ff_hot --at vdd=1.62 --samples 0 | head -1; \
 	    $(SIM) $$bench --corner ss_cold --at vdd=1.98 --samples 0 | head -1; \
 	    for corner in ss_cold_passives_low ff_hot_passives_high; do \

@@ -273,6 +273,34 @@ def settling_time(time, signal, target, tolerance, start=None):
     return float(time[last] + fraction * (time[last + 1] - time[last]))
 
 
+def step_response(time, signal, start, stop, band=0.01):
+    """Step, overshoot (fraction of the step) and settling time of one event.
+
+    The step runs from the value at start to the mean of the last 5 % of
+    start .. stop, and the settling time counts from start until the signal
+    stays within band times the step of that final value.
+    """
+    time, signal = _by_time(time, signal)
+    start = _inside(start, time[0], time[-1], "event start")
+    stop = _inside(stop, time[0], time[-1], "event stop")
+    if not start < stop:
+        raise MeasurementError("event window is empty")
+
+    initial = float(np.interp(start, time, signal))
+    final = window_mean(time, signal, stop - 0.05 * (stop - start), stop)
+    step = final - initial
+    if abs(step) < 1e-9:
+        raise MeasurementError(f"no step between {start:g} and {stop:g} s")
+
+    inside = (time > start) & (time < stop)
+    span = np.concatenate(([start], time[inside], [stop]))
+    values = np.concatenate(([initial], signal[inside],
+                             [np.interp(stop, time, signal)]))
+    overshoot = max(0.0, float(np.max((values - final) * np.sign(step)))) / abs(step)
+    settled = settling_time(span, values, final, band * abs(step))
+    return step, overshoot, settled - start
+
+
 def window_mean(time, values, start=None, stop=None):
     """Mean of a nonuniformly sampled record over start .. stop."""
     time, values = _by_time(time, values)

@@ -187,6 +187,18 @@ def bench_step(options):
             ("out_peak_mv",  1e3 * np.max(np.abs(out[after] - vcm[after])))]
 
 
+def bench_replica_loop(options):
+    time, *lines = load("replica_loop.raw", "time", *options.node)
+    figures = []
+    for node, values in zip(options.node, lines):
+        for name, start, stop in options.event:
+            _, overshoot, settled = measure.step_response(time, values, float(start),
+                                                          float(stop))
+            figures += [(f"overshoot_{node}_{name}_pct", 100 * overshoot),
+                        (f"settle_{node}_{name}_us",    1e6 * settled)]
+    return figures
+
+
 def bench_oplog(options):
     """A bench that prints its own figures: only its log is checked."""
     return []
@@ -202,6 +214,7 @@ BENCHES = {
     "loop":     bench_loop,
     "startup":  bench_startup,
     "step":     bench_step,
+    "replica_loop": bench_replica_loop,
     "oplog":    bench_oplog,
 }
 
@@ -232,6 +245,12 @@ def parser():
                                help="time in s of the electrode step")
             bench.add_argument("--tol", type=float, default=5e-3,
                                help="recovery band around v(vcm) in V")
+        if name == "replica_loop":
+            bench.add_argument("--node", action="append", required=True,
+                               help="vector of a gate line in replica_loop.raw")
+            bench.add_argument("--event", action="append", nargs=3, required=True,
+                               metavar=("NAME", "START", "STOP"),
+                               help="an event and the window in s that it settles in")
         if name == "startup":
             bench.add_argument("--tol", type=float, default=5e-3,
                                help="settling band around v(vcm) in V")

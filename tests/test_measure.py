@@ -270,6 +270,47 @@ def test_never_settles_raises():
         measure.settling_time(time, signal, 0.9, 5e-3)
 
 
+def first_order_steps(time, tau, steps):
+    signal = np.full(time.size, 0.6)
+    for start, size in steps:
+        after = time > start
+        signal[after] += size * (1 - np.exp(-(time[after] - start) / tau))
+    return signal
+
+
+@pytest.mark.parametrize("size", [3.7e-3, -3.7e-3])
+def test_step_response_first_order(size):
+    tau = 2e-4
+    time = np.linspace(0, 40e-3, 400001)
+    # a larger, later step lies outside the window and must not count
+    signal = first_order_steps(time, tau, [(1e-3, size), (30e-3, 10 * size)])
+    step, overshoot, settled = measure.step_response(time, signal, 1e-3, 20e-3)
+    assert step == pytest.approx(size, rel=1e-6)
+    assert overshoot == pytest.approx(0.0, abs=1e-9)
+    assert settled == pytest.approx(tau * np.log(100), rel=1e-3)
+
+
+@pytest.mark.parametrize("size", [0.27, -0.27])
+def test_step_response_underdamped(size):
+    damping, omega = 0.3, 2 * np.pi * 1e3
+    time = np.linspace(0, 30e-3, 300001)
+    later = np.clip(time - 5e-3, 0, None)
+    damped = omega * np.sqrt(1 - damping ** 2)
+    unit = 1 - np.exp(-damping * omega * later) * (
+        np.cos(damped * later) + damping / np.sqrt(1 - damping ** 2) * np.sin(damped * later))
+    _, overshoot, settled = measure.step_response(time, 0.6 + size * unit, 5e-3, 30e-3)
+    assert overshoot == pytest.approx(np.exp(-np.pi * damping / np.sqrt(1 - damping ** 2)),
+                                      rel=1e-3)
+    # the envelope falls to 1 % near 2.5 ms, so the last excursion comes before it
+    assert 2.0e-3 < settled < 2.6e-3
+
+
+def test_step_response_without_step_raises():
+    time = np.linspace(0, 1e-3, 101)
+    with pytest.raises(MeasurementError, match="no step"):
+        measure.step_response(time, np.full(time.size, 0.6), 0.2e-3, 0.8e-3)
+
+
 # ------------------------------------------------------------------
 # Phase margin
 # ------------------------------------------------------------------

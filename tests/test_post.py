@@ -272,3 +272,36 @@ def test_noise_group_missing_fails():
     del totals["rep"], totals["rep_thermal"]
     with pytest.raises(MeasurementError):
         noise_groups(totals)
+
+
+def replica_loop_record(path, names):
+    time = np.linspace(0, 10e-3, 10001)
+    rising = np.where(time > 1e-3, 1 - np.exp(-(time - 1e-3) / 1e-4), 0.0)
+    falling = np.where(time > 5e-3, 1 - np.exp(-(time - 5e-3) / 2e-4), 0.0)
+    lines = {"gv": 0.6 + 4e-3 * rising - 0.2 * falling,
+             "go": 0.6 + 2e-3 * rising - 0.1 * falling}
+    vectors = {"time": time}
+    vectors.update({name: lines[name] for name in names})
+    write_ascii_raw(path / "replica_loop.raw", "Transient Analysis", vectors)
+
+
+REPLICA_EVENTS = ["--node", "gv", "--node", "go",
+                  "--event", "step", "1e-3", "5e-3", "--event", "fall", "5e-3", "10e-3"]
+
+
+def test_replica_loop(tmp_path):
+    replica_loop_record(tmp_path, ["gv", "go"])
+    printed = figures(run_post("replica_loop", tmp_path, *REPLICA_EVENTS))
+    assert list(printed) == [f"{kind}_{node}_{event}_{unit}"
+                             for node in ("gv", "go") for event in ("step", "fall")
+                             for kind, unit in (("overshoot", "pct"), ("settle", "us"))]
+    assert printed["settle_gv_step_us"] == pytest.approx(1e6 * 1e-4 * np.log(100), rel=0.01)
+    assert printed["settle_go_fall_us"] == pytest.approx(1e6 * 2e-4 * np.log(100), rel=0.01)
+    assert printed["overshoot_gv_fall_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_replica_loop_missing_line_fails(tmp_path):
+    replica_loop_record(tmp_path, ["gv"])
+    result = run_post("replica_loop", tmp_path, *REPLICA_EVENTS)
+    assert result.returncode != 0
+    assert result.stdout == ""
