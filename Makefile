@@ -14,7 +14,7 @@ BLOCKS     := ota_open ota_noise pr_element bias_out buf_load
 CORNERS    := tt ss_cold ss_hot ff_cold ff_hot
 
 .PHONY: all setup netlist results test signoff pending blocks op gmin \
-        step startup-low crossings plots clean
+        step startup-low crossings plots layout-ota clean
 
 all: results
 
@@ -66,6 +66,17 @@ signoff: setup netlist
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# ------------------------------------------------------------------
+# Drawn blocks, each alone into build/gds
+# ------------------------------------------------------------------
+
+MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout-ota: netlist
+	@mkdir -p build/gds
+	AFE_BLOCK=afe_ota $(MAGIC) layout/afe_core.tcl > build/gds/afe_ota.log 2>&1
+	@test -s build/gds/afe_ota.gds || { echo "magic wrote no afe_ota.gds"; exit 1; }
 
 # ------------------------------------------------------------------
 # Studies, run by hand and recorded in doc/
