@@ -96,6 +96,16 @@ pending:
 	@cat signoff/pending
 
 # ------------------------------------------------------------------
+# Drawn blocks, each alone into build/gds
+# ------------------------------------------------------------------
+
+# layout-caps, layout-ota and layout-pr
+layout-%: netlist
+	@mkdir -p build/gds
+	AFE_BLOCK=afe_$* $(MAGIC) layout/afe_core.tcl > build/gds/afe_$*.log 2>&1
+	@test -s build/gds/afe_$*.gds || { echo "magic wrote no afe_$*.gds"; exit 1; }
+
+# ------------------------------------------------------------------
 # Studies, run by hand and recorded in doc/
 # ------------------------------------------------------------------
 
