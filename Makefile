@@ -20,7 +20,8 @@ SHORT      := ota_open bias_out buf_load pr_element replica_loop
 CORNERS    := tt ss_cold ss_hot ff_cold ff_hot
 
 .PHONY: all setup netlist layout results test signoff pending blocks op gmin \
-        abstol step startup-low crossings margin mismatch-hot plots clean
+        abstol noise-blocks step startup-low crossings margin mismatch-hot \
+        plots clean
 
 all: results
 
@@ -114,8 +115,14 @@ blocks: setup netlist
 	    for corner in $(CORNERS); do $(SIM) $$bench --corner $$corner --samples 0 | head -1; done; \
 	done
 
+# Studies that probe devices by their schematic names
 op: setup netlist
-	@for corner in tt ss_cold; do $(SIM) op --corner $$corner | head -1 | tr ',' '\n'; done
+	@for corner in tt ss_cold ss_hot ff_hot; do \
+	    $(SIM) op --corner $$corner --schematic | head -1 | tr ',' '\n'; \
+	done
+
+noise-blocks: setup netlist
+	@for corner in $(CORNERS); do $(SIM) noise_blocks --corner $$corner --schematic | head -1; done
 
 # The ac bench with gmin a decade higher, from a copy of the configuration
 build/study/gmin.toml: $(CONFIG)

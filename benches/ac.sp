@@ -30,9 +30,7 @@ cload   out     0       5p
 * ------------------------------------------------------------------
 .control
 op
-let prf_dc_fa = @m.xdut.xcore.xpr.xmfa.msky130_fd_pr__nfet_01v8[id]*1e15
 let out_dc_mv = (v(out)-v(vcm))*1000
-echo "prf_dc_fa = $&prf_dc_fa"
 echo "out_offset_mv = $&out_dc_mv"
 save v(out) v(ep) v(en)
 ac dec 20 10m 1meg
