@@ -5,6 +5,8 @@
 PDK_ROOT   ?= /opt/pdk
 PYTHON     ?= python3
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC      := magic -dnull -noconsole -rcfile $(MAGICRC)
 CONFIG     := signoff/channel.toml
 SIM        := signoff sim $(CONFIG)
 CELLS      := afe_ota afe_pr afe_caps afe_bias afe_buf
@@ -14,7 +16,7 @@ BLOCKS     := ota_open ota_noise pr_element bias_out buf_load
 CORNERS    := tt ss_cold ss_hot ff_cold ff_hot
 
 .PHONY: all setup netlist results test signoff pending blocks op gmin \
-        step startup-low crossings plots clean
+        step startup-low crossings plots layout-caps clean
 
 all: results
 
@@ -43,6 +45,16 @@ build/netlist/%.spice: cells/%.sch
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) \
 	    -o $(CURDIR)/$(@D) -N $(@F) $< > $(@D)/$*.log 2>&1
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $*"; exit 1; }
+
+# ------------------------------------------------------------------
+# Layout, one block at a time into build/gds
+# ------------------------------------------------------------------
+
+layout-caps: netlist
+	@mkdir -p build/gds
+	AFE_BLOCK=afe_caps $(MAGIC) layout/afe_core.tcl > build/gds/afe_caps.log 2>&1
+	@grep -q '^afe_caps: ' build/gds/afe_caps.log || { cat build/gds/afe_caps.log; exit 1; }
+	@test -s build/gds/afe_caps.gds || { echo "magic wrote no afe_caps.gds"; exit 1; }
 
 # ------------------------------------------------------------------
 # Main job: every channel bench at tt

@@ -39,8 +39,8 @@ T {one unit each at the array centre:
 1 pF sets I_sat to 113 fA at 0.35 Hz} 400 -200 0 0 0.2 0.2 {}
 T {------------------------------------------------------------------
 Dummies} 900 -500 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 960 -360 0 0 {name=CDUM[53:0] model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 -360 0 0 {name=CDUM[69:0] model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 960 -390 0 1 {name=l9 lab=vss}
 C {lab_pin.sym} 960 -330 0 1 {name=l10 lab=vss}
-T {ring and fill of a 16 x 16 array around
+T {ring and fill of a 16 x 17 array around
 the 202 active units, both plates on vss} 1000 -460 0 0 0.2 0.2 {}
