@@ -7,9 +7,15 @@ rouse-afe design review of the plan
 
 The plan was reviewed by reading it against the specification, for
 ordinary operation, limits and mode changes, and the budgets. Each
-failing case was worked by hand from the kit's model cards and test
-data. None was simulated during the review. The tests that each case
-needs are run by the benches named in the last column.
+failing case of findings 1 to 8 was worked by hand from the kit's model
+cards and test data, and none was simulated during that review.
+Findings 9 to 12 come from a read of the channel as first built, with
+its pr_element, thd and ac benches run again at the corners named.
+Findings 13 to 17 come from a read of the plan as changed by them,
+worked by hand. Findings 18 to 21 come from a read of the benches and
+leaf netlists. Finding 22 was met while the start-up bench was built.
+The tests that each case needs are run by the benches named in the last
+column.
 
 2. Findings
 ===========
@@ -55,8 +61,9 @@ fails outright, and medium where a budget or a margin is lost.
        and moves the corner, and a failed operating point falls back to
        a transient one without notice.
      - high
-     - gmin and abstol of 1e-18 in the sign-off options. A bench whose
-       log shows the fallback prints no figure.
+     - gmin of 1e-18 S in the sign-off options, with abstol at its
+       default (finding 21). A bench whose log shows the fallback prints
+       no figure.
      - ``make gmin`` runs the ac bench with gmin a decade apart and
        compares the corners within 2 %.
    * - 5
@@ -93,6 +100,108 @@ fails outright, and medium where a budget or a margin is lost.
      - settle raises I_rep about 1000 times while high.
      - startup bench at every corner, from a cold supply.
    * - 9
+     - A diode-connected replica has VDS equal to its VGS, 14 mV at
+       ff_hot, so its current and the element's R depend on the
+       threshold voltage again at the hot corners.
+     - high
+     - Each replica drives its gate line through an nfet source
+       follower, so its VDS is its VGS plus the follower's VGS.
+     - ``replica_vds`` row on pr_element at every corner (at least
+       120 mV). Schematic run: 260 to 624 mV over the corners, 202 mV
+       at ff, 1.98 V and 85 C (``make margin``). Met.
+   * - 10
+     - The power bench fed iref from the supply source, so its figure
+       held 0.18 uW of bench current.
+     - medium
+     - iref has a source of its own in the power bench.
+     - ``power`` row at tt. Met.
+   * - 11
+     - Only pr_element ran at the crossings.
+     - medium
+     - ``make crossings`` runs ota_open, bias_out, buf_load,
+       pr_element, replica_loop, ac, thd and startup at every crossing.
+     - ``make crossings``, recorded in doc/crossings.rst. Met.
+   * - 12
+     - Mismatch was sampled only at 27 C, where the junctions leak 80
+       times less than at 70 C.
+     - medium
+     - None in CI, whose locked mismatch row is at tt.
+       ``make mismatch-hot`` runs 30 fixed-seed samples at ss_hot and
+       ff_hot.
+     - ``make mismatch-hot``, recorded in the datasheet.
+   * - 13
+     - With the follower raising the replica drain, a series nfet switch
+       in the boost path has no VGS at 1.62 V and the boost falls to
+       about 6 times.
+     - high
+     - The boost pfet is switched at its gate, with nothing in series
+       with its drain.
+     - pr_element ``boost_headroom_mv`` at least 150 mV (448 mV at
+       ss_cold with out at 0.75 V, schematic), and the start-up rows at
+       every corner. Met.
+   * - 14
+     - With settle high the replica's gm rises 1000 times and the loop
+       of drain, follower and gate line keeps 5 to 10 deg.
+     - high
+     - While settle is high a transmission gate shorts each follower,
+       so the boosted replica runs diode-connected, and a 0.24 pF
+       capacitor on each drain sets the loop's pole with settle low.
+     - replica_loop bench, both loops and settle states: no ringing.
+       The gate lines undershoot once by 78 to 212 % of the step at
+       the falling settle edge and recover in 1.7 to 3.8 ms, which is
+       recorded and not mended (section 7 of the datasheet).
+   * - 15
+     - With the replica saturated the corner spreads 2.1 to 1, because R
+       follows UT and the threshold difference between a short replica
+       finger and a long half.
+     - medium
+     - Replica fingers of L 3 um in place of 2 um and 100 units, which
+       narrowed the spread from 2.16 to 1.93 over corners and crossings.
+     - ``hp_corner`` and ``hp_corner_narrow`` at every corner,
+       ``make crossings`` and ``make margin``.
+   * - 16
+     - The 3 % replica leakage budget cannot be met together with the
+       length match.
+     - medium
+     - The budget is 7 % at 70 C, counted in the corner budget.
+     - ``replica_leak`` row on pr_element at every corner (6.46 % at
+       ss_hot, schematic). Met.
+   * - 17
+     - The planned gate fault moves no locked row: THD stays under 1 %
+       while the output's mean shifts about 0.18 V.
+     - medium
+     - The project's ``out_shift`` row on the thd bench, the output's
+       mean within 0.12 V of vcm.
+     - ``[[fault]] pr_gate_on_vcm`` aimed at ``out_shift``.
+   * - 18
+     - The THD record warmed up 40 cycles, while the output shift
+       settles in 1.7 to 3.6 s.
+     - medium
+     - 100 cycles of warm-up, a ramp term fitted with the offset, and
+       the last cycle's drift printed.
+     - ``out_settled`` row, drift at most 0.1 mV a cycle at every
+       corner. Met.
+   * - 19
+     - The settle boost was 460 times I_rep, because its L 1 fingers
+       did not track the L 4 reference.
+     - medium
+     - The boost is 600 fingers of the reference's own unit.
+     - pr_element ``boost_ratio`` at every corner, 945 to 1083
+       (schematic).
+   * - 20
+     - The OTA block benches load the OTA with a stand-in follower and
+       an ideal sink in place of afe_buf.
+     - medium
+     - Open. The fix comes with the block runs that feed the model.
+     - Not run yet.
+   * - 21
+     - The table gave abstol as 1e-18 while only gmin is set, and the
+       default abstol of 1 pA is 5 to 10 times I_sat.
+     - low
+     - The options set gmin alone, and this table says so. The ac and
+       thd benches run at tt with abstol a decade lower.
+     - ``make abstol``, recorded in the datasheet.
+   * - 22
      - A start-up bench that begins with vp and vn at vcm, because only
        vdd ramps and the DC solution charges them, passes with a settle
        boost far too weak.

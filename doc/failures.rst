@@ -95,3 +95,94 @@ and the fix now in the design or the benches.
 - Fix: devices that benches probe are single named instances, and the
   replica drain leakage is read from a copy of one replica unit placed in
   the pr_element bench at the replica's bias.
+
+9. Follower in the replica loop with settle high
+================================================
+
+- Failure: with the follower kept in the loop while settle is high, the
+  out-side replica drain would sit near 1.85 V at ss_cold with out at
+  0.75 V, above the 1.62 V supply.
+- Cause: a follower carrying 1 uA needs 0.64 to 0.69 V of VGS at ss and
+  0 C, on top of the boosted replica's 0.42 V.
+- Fix: while settle is high a transmission gate shorts each follower's
+  gate to its source, so the boosted replica runs diode-connected and the
+  boost keeps 448 mV of headroom.
+
+10. Gate lines undershoot at the falling settle edge
+====================================================
+
+- Failure: the replica_loop bench shows each gate line dipping 78 to
+  212 % of the step when settle falls, and recovering in 1.7 to 3.8 ms.
+- Cause: the boosted replica, its gate still high, pulls its drain to its
+  source within microseconds and cuts the follower off. The 4 nA sink
+  then pulls the gate line down faster than I_rep can recharge the drain.
+- Fix: none yet. The halves are off for a few milliseconds after the
+  release, which the start-up rows absorb. Releasing the follower's short
+  through a slow edge is the candidate.
+
+11. Hand runs with another element resistance
+=============================================
+
+- Failure: plain ngspice runs of afe_pr gave 210 pA of I_rep and half the
+  element resistance of the sign-off runs.
+- Cause: signoff runs ngspice in its hsa compatibility mode, and the hand
+  runs did not.
+- Fix: hand runs set ``ngbehavior=hsa`` in their .spiceinit.
+
+12. Figures lost between two operating points
+=============================================
+
+- Failure: pr_element printed no leakage figure.
+- Cause: vectors made with ``let`` belong to the plot of the analysis that
+  made them and are gone once a new ``op`` plot is made.
+- Fix: values carried across analyses are kept in ``set`` variables.
+
+13. Device width given as the whole W
+=====================================
+
+- Failure: the first OTA layout was millimetres tall, and LVS shorted vdd
+  to vp, vn, vout and ib.
+- Cause: the kit's Magic generator takes ``w`` as the width of one
+  finger, and it was given the whole W.
+- Fix: the layout scripts pass W/nf.
+
+14. Magic lengths without a unit
+================================
+
+- Failure: cells landed on each other, and every box of the array came
+  out at twice its size.
+- Cause: Magic reads a bare number in ``move`` and ``box values`` as
+  lambda, half an internal unit here, not as microns.
+- Fix: every length carries an explicit ``um`` or ``i`` suffix.
+
+15. MiM capacitor wider than the generator allows
+=================================================
+
+- Failure: the 38.6 um Miller capacitor stopped the OTA script with
+  "Capacitor width must be <= 30.0".
+- Cause: the kit's cap_mim_m3_1 generator clamps w and l at 30 um.
+- Fix: C1 is four parallel 19.3 um pieces with joined plates, which LVS
+  merges into the schematic's one device.
+
+16. Diffusion too far from a substrate tap
+==========================================
+
+- Failure: Magic's full rules flagged LU.2 on the 20 um tall load units.
+- Cause: no p-tap lay within 15 um of every n-diffusion of the load row.
+- Fix: p-tap strips above and below the load row, strapped in local
+  interconnect and tied to vss.
+
+17. Input coupling in the array
+===============================
+
+- Failure: the first array routing coupled vp to vn with 870 fF.
+- Cause: 0.8 um top-plate tracks only 0.4 um apart.
+- Fix: 0.4 um tracks 1.2 um apart at the same row pitch, 644 fF.
+
+18. Kit generator in batch mode
+===============================
+
+- Failure: the array script stopped with "Box tool must be present".
+- Cause: the kit's generator needs a box, which a batch Magic does not
+  have until one is set.
+- Fix: ``box values 0 0 0 0`` before the first device.

@@ -83,3 +83,87 @@ if {[info exists ::env(AFE_BLOCK)] && $::env(AFE_BLOCK) ne ""} {
 # ------------------------------------------------------------------
 # Core assembly
 # ------------------------------------------------------------------
+
+# Helpers in um, snapped to the 5 nm grid
+proc core_snap {value} {
+    return [expr {round($value * 200.0)}]
+}
+
+proc core_rect {layer x0 y0 x1 y1} {
+    box values [core_snap $x0]i [core_snap $y0]i [core_snap $x1]i [core_snap $y1]i
+    paint $layer
+}
+
+# Via stack from metal `from` up to metal `to`, a square of `size` um
+# centred on (x, y), with every metal between drawn to enclose it
+proc core_stack {from to x y {size 1.2}} {
+    set half [expr {$size / 2.0}]
+    set cuts {{} via1 via2 via3 via4}
+    for {set level $from} {$level <= $to} {incr level} {
+        core_rect metal$level [expr {$x - $half}] [expr {$y - $half}] \
+            [expr {$x + $half}] [expr {$y + $half}]
+    }
+    for {set level $from} {$level < $to} {incr level} {
+        set cut [lindex $cuts $level]
+        set inner [expr {$half - 0.2}]
+        core_rect $cut [expr {$x - $inner}] [expr {$y - $inner}] \
+            [expr {$x + $inner}] [expr {$y + $inner}]
+    }
+}
+
+# Metal level of a pin's layer name
+proc core_level {layer} {
+    regexp {(\d)$} $layer -> level
+    return $level
+}
+
+# Pin of a placed block in core coordinates
+proc core_pin {pins block net} {
+    global placement
+    lassign [dict get $pins $block] x y
+    lassign [dict get [dict get $pins $block.ports] $net] layer x0 y0 x1 y1
+    return [list $layer [expr {$x + $x0}] [expr {$y + $y0}] [expr {$x + $x1}] [expr {$y + $y1}]]
+}
+
+# Place a drawn block's cell with its lower-left corner at (x, y)
+proc core_place {block x y} {
+    box values [core_snap $x]i [core_snap $y]i [core_snap $x]i [core_snap $y]i
+    getcell $block child ll
+    select clear
+}
+
+proc draw_afe_core {} {
+    set pins [dict create]
+
+    # Blocks, each drawn into its own cell first
+    foreach block {afe_caps afe_ota afe_pr} {
+        dict set pins $block.ports [draw_$block]
+        load $block
+        select top cell
+        lassign [box values] bx0 by0 bx1 by1
+        dict set pins $block.size [list [expr {($bx1 - $bx0) / 200.0}] [expr {($by1 - $by0) / 200.0}]]
+        dict set pins $block.origin [list [expr {$bx0 / 200.0}] [expr {$by0 / 200.0}]]
+    }
+
+    load afe_core
+    drc off
+    box values 0 0 0 0
+
+    # --------------------------------------------------------------
+    # Floorplan: array at the origin, OTA top right, afe_pr below it
+    # --------------------------------------------------------------
+    set gap 24.0
+    lassign [dict get $pins afe_caps.size] caps_w caps_h
+    lassign [dict get $pins afe_ota.size]  ota_w ota_h
+    lassign [dict get $pins afe_pr.size]   pr_w pr_h
+    set blocks_x [expr {$caps_w + $gap}]
+    dict set pins afe_caps [list 0.0 0.0]
+    dict set pins afe_ota  [list $blocks_x [expr {max($caps_h, $pr_h + 12.0 + $ota_h) - $ota_h}]]
+    dict set pins afe_pr   [list $blocks_x 0.0]
+    foreach block {afe_caps afe_ota afe_pr} {
+        lassign [dict get $pins $block] x y
+        lassign [dict get $pins $block.origin] ox oy
+        core_place $block [expr {$x + $ox}] [expr {$y + $oy}]
+    }
+    return $pins
+}
