@@ -19,7 +19,7 @@ BLOCKS     := ota_open ota_noise pr_element replica_loop bias_out buf_load
 SHORT      := ota_open bias_out buf_load pr_element replica_loop
 CORNERS    := tt ss_cold ss_hot ff_cold ff_hot
 
-.PHONY: all setup netlist layout results test signoff pending blocks op gmin \
+.PHONY: all setup netlist layout layout-pr results test signoff pending blocks op gmin \
         abstol step startup-low crossings margin mismatch-hot plots clean
 
 all: results
@@ -70,6 +70,13 @@ build/gds/afe_core.gds: $(LAYOUTS) $(NETLISTS)
 	@mkdir -p $(@D)
 	$(MAGIC) layout/afe_core.tcl > build/gds/afe_core.log 2>&1 || { tail -20 build/gds/afe_core.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@"; tail -20 build/gds/afe_core.log; exit 1; }
+
+# One block alone, for its own DRC and LVS
+layout-pr: netlist
+	@mkdir -p build/gds
+	AFE_BLOCK=afe_pr $(MAGIC) layout/afe_core.tcl > build/gds/afe_pr.log 2>&1 || { tail -20 build/gds/afe_pr.log; exit 1; }
+	@grep -q '^afe_pr: ' build/gds/afe_pr.log || { tail -20 build/gds/afe_pr.log; exit 1; }
+	@test -s build/gds/afe_pr.gds || { echo "magic wrote no build/gds/afe_pr.gds"; exit 1; }
 
 # ------------------------------------------------------------------
 # Main job: every channel bench at tt
