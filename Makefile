@@ -103,7 +103,8 @@ pending:
 # layout-caps, layout-ota and layout-pr
 layout-%: netlist
 	@mkdir -p build/gds
-	AFE_BLOCK=afe_$* $(MAGIC) layout/afe_core.tcl > build/gds/afe_$*.log 2>&1
+	AFE_BLOCK=afe_$* $(MAGIC) layout/afe_core.tcl > build/gds/afe_$*.log 2>&1 || { tail -20 build/gds/afe_$*.log; exit 1; }
+	@grep -q '^afe_$*: ' build/gds/afe_$*.log || { tail -20 build/gds/afe_$*.log; exit 1; }
 	@test -s build/gds/afe_$*.gds || { echo "magic wrote no afe_$*.gds"; exit 1; }
 
 # ------------------------------------------------------------------

@@ -566,7 +566,7 @@ proc draw_afe_ota {} {
         port make
     }
     select top cell
-    puts "afe_ota size: [format %.2f $x_right] x [format %.2f $height] um"
+    puts "afe_ota: [format %.1f $x_right] x [format %.1f $height] um"
     return $ports
 }
 
