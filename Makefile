@@ -65,12 +65,19 @@ build/netlist/afe_core.spice: $(patsubst %,build/netlist/%.spice,$(CORE_CELLS)) 
 # Layout of the core
 # ------------------------------------------------------------------
 
-layout: build/gds/afe_core.gds
+layout: build/gds/afe_core.gds build/merged/afe_core.spice
 
 build/gds/afe_core.gds: $(LAYOUTS) $(NETLISTS)
 	@mkdir -p $(@D)
 	$(MAGIC) layout/afe_core.tcl > build/gds/afe_core.log 2>&1 || { tail -20 build/gds/afe_core.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@"; tail -20 build/gds/afe_core.log; exit 1; }
+
+# The channel benches simulate the extracted core with its parallel
+# fingers joined, which runs about as fast as the schematic
+build/merged/afe_core.spice: build/gds/afe_core.gds rouse_afe/merge.py
+	@mkdir -p $(@D)
+	signoff extract signoff/core.toml afe_core
+	$(PYTHON) -m rouse_afe.merge build/extracted/afe_core.spice $@
 
 # ------------------------------------------------------------------
 # Main job: every channel bench at tt

@@ -3,6 +3,7 @@
 * ------------------------------------------------------------------
 
 .include afe_core.spice
+.include afe_wires.spice
 
 .subckt afe_channel vdd vss inp inn vcm iref settle out
 xcore    vdd vss inp inn vcm settle vout out ib_ota ib_pr   afe_core
