@@ -18,8 +18,8 @@ LAYERS = [
     ((68, 20), "#4060d0"),    # metal 1
     ((69, 20), "#c060c0"),    # metal 2
     ((70, 20), "#30b0b0"),    # metal 3
-    ((89, 44), "#e0a000"),    # MiM top plate
     ((71, 20), "#a08040"),    # metal 4
+    ((89, 44), "#e0b040"),    # MiM top plate
 ]
 
 
@@ -39,9 +39,10 @@ def main(gds, png, width=900):
         props.transparent = False
         view.insert_layer(view.end_layers(), props)
     view.max_hier()
-    view.zoom_fit()
-    box = view.box()
+    box = view.cellview(0).layout().top_cell().dbbox()
     height = max(int(width * box.height() / max(box.width(), 1e-9)), 1)
+    view.resize(width, height)
+    view.zoom_box(box.enlarged(box.width() * 0.01, box.height() * 0.01))
     view.save_image(png, width, height)
 
 
