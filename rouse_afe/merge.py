@@ -4,10 +4,14 @@
 # Magic writes every finger of a drawn transistor as a device of its
 # own, so the drawn core holds about 3000 BSIM4 instances where its
 # schematic has 60, and a transient bench runs fifty times slower.
-# Fingers whose four terminals, model and length agree are joined here
-# into one device of their summed width and junction areas, with nf
-# the finger count, as the schematic writes them. Parasitic capacitors
-# and every other device pass through unchanged.
+# Fingers whose four terminals, model, width and length agree are
+# joined here into one instance of one finger's size with m and mult
+# the finger count, so each still sees the kit's process corner and
+# mismatch as a device of its own drawn width. Joining them into one
+# wide device with nf instead moves the corner currents, because the
+# kit's corner shifts follow an instance's whole W. Junction areas are
+# the fingers' mean. Parasitic capacitors and every other device pass
+# through unchanged.
 
 import argparse
 import re
@@ -15,7 +19,7 @@ import sys
 
 TRANSISTOR = re.compile(r"sky130_fd_pr__[np]fet_\w+$")
 PARAMETER  = re.compile(r"^([a-z]+)=(\S+)$")
-SUMMED     = ("w", "ad", "as", "pd", "ps")
+SUMMED     = ("ad", "as", "pd", "ps")
 NUMBER     = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkgt])?$", re.I)
 SCALE      = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
               "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
@@ -75,17 +79,18 @@ def merge_lines(lines):
                 drain, source = source, drain
                 params["ad"], params["as"] = params.get("as", 0.0), params.get("ad", 0.0)
                 params["pd"], params["ps"] = params.get("ps", 0.0), params.get("pd", 0.0)
-            key = (drain, gate, source, body, model, params["l"])
+            if params.get("nf", 1.0) != 1.0 or params.get("m", 1.0) != 1.0:
+                raise NetlistError(f"line {number}: {name} is not a single finger")
+            key = (drain, gate, source, body, model, params["w"], params["l"])
             if key in merged:
                 _, _, _, total, count = merged[key]
                 for item in SUMMED:
-                    total[item] = total.get(item, 0.0) + params.get(item, 0.0)
-                merged[key] = (*merged[key][:3], total, count + params.get("nf", 1.0))
+                    total[item] += params.get(item, 0.0)
+                merged[key] = (*merged[key][:3], total, count + 1)
             else:
                 total = {item: params.get(item, 0.0) for item in SUMMED}
-                total["l"] = params["l"]
-                merged[key] = (name, (drain, gate, source, body), model, total,
-                               params.get("nf", 1.0))
+                total["w"], total["l"] = params["w"], params["l"]
+                merged[key] = (name, (drain, gate, source, body), model, total, 1)
                 order.append(key)
             continue
         out.append(line)
@@ -95,9 +100,9 @@ def merge_lines(lines):
 
 
 def format_transistor(name, nets, model, params, fingers):
-    values = " ".join(f"{item}={params[item]:.6g}" for item in ("ad", "pd", "as", "ps"))
+    values = " ".join(f"{item}={params[item] / fingers:.6g}" for item in ("ad", "pd", "as", "ps"))
     return (f"{name} {' '.join(nets)} {model} {values} "
-            f"w={params['w']:.6g} l={params['l']:.6g} nf={fingers:.0f}")
+            f"w={params['w']:.6g} l={params['l']:.6g} mult={fingers} m={fingers}")
 
 
 def main(argv=None):

@@ -18,16 +18,17 @@ def params(line):
     return dict(field.split("=") for field in line.split()[6:])
 
 
-def test_two_fingers_join_with_summed_width_and_areas():
+def test_three_fingers_join_as_one_finger_three_times():
     lines = [HEADER, FINGER.format(1, "a", "b", 0.5, 0.7),
-             FINGER.format(2, "a", "b", 0.25, 0.35), ".ends"]
+             FINGER.format(2, "a", "b", 0.25, 0.35),
+             FINGER.format(3, "a", "b", 0.15, 0.35), ".ends"]
     joined = transistors(merge.merge_lines(lines))
     assert len(joined) == 1
     values = params(joined[0])
-    assert float(values["w"]) == pytest.approx(20)
-    assert float(values["ad"]) == pytest.approx(0.75)
-    assert float(values["as"]) == pytest.approx(1.05)
-    assert values["nf"] == "2"
+    assert float(values["w"]) == pytest.approx(10)
+    assert float(values["ad"]) == pytest.approx(0.3)
+    assert float(values["as"]) == pytest.approx(0.7 / 1.5)
+    assert values["m"] == "3" and values["mult"] == "3"
 
 
 @pytest.mark.parametrize("first, second", [(("a", "b"), ("b", "a")), (("b", "a"), ("a", "b"))])
@@ -38,15 +39,16 @@ def test_swapped_drain_and_source_join_with_their_areas(first, second):
     assert len(joined) == 1
     values = params(joined[0])
     # each finger's drain area lands on the side of its own drain net
-    assert float(values["ad"]) + float(values["as"]) == pytest.approx(1.2)
-    assert float(values["ad"]) == pytest.approx(0.6)
+    assert float(values["ad"]) + float(values["as"]) == pytest.approx(0.6)
+    assert float(values["ad"]) == pytest.approx(0.3)
 
 
-def test_fingers_on_other_nets_or_lengths_stay_apart():
+def test_fingers_on_other_nets_widths_or_lengths_stay_apart():
     lines = [HEADER, FINGER.format(1, "a", "b", 0.5, 0.5),
              FINGER.format(2, "a", "c", 0.5, 0.5),
-             FINGER.format(3, "a", "b", 0.5, 0.5).replace("l=1", "l=2"), ".ends"]
-    assert len(transistors(merge.merge_lines(lines))) == 3
+             FINGER.format(3, "a", "b", 0.5, 0.5).replace("l=1", "l=2"),
+             FINGER.format(4, "a", "b", 0.5, 0.5).replace("w=10", "w=5"), ".ends"]
+    assert len(transistors(merge.merge_lines(lines))) == 4
 
 
 def test_capacitors_and_suffixed_numbers_pass():
@@ -63,6 +65,7 @@ def test_capacitors_and_suffixed_numbers_pass():
     ([HEADER, FINGER.format(1, "a", "b", "0.5x", 0.5), ".ends"], "not a number"),
     ([HEADER, "X1 a g b vdd sky130_fd_pr__pfet_01v8 ad=1 l=1", ".ends"], "no w"),
     ([HEADER, FINGER.format(1, "a", "b", 0.5, 0.5)], "ends inside"),
+    ([HEADER, FINGER.format(1, "a", "b", 0.5, 0.5) + " nf=2", ".ends"], "single finger"),
 ])
 def test_garbled_netlist_fails(lines, message):
     with pytest.raises(merge.NetlistError, match=message):
