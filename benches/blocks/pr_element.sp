@@ -77,7 +77,7 @@ alter vunit dc = vdv
 alter vugate dc = vgv
 op
 * units in MRV of afe_pr
-let replica_units = 100
+let replica_units = 96
 let leak_pct = abs(@m.xunit.msky130_fd_pr__nfet_01v8[ibd]*replica_units/$irep_vcm)*100
 echo "replica_leak_pct = $&leak_pct"
 
