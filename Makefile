@@ -33,7 +33,7 @@ setup: build/.setup
 
 build/.setup: requirements.txt
 	@mkdir -p $(@D)
-	@for tool in ngspice xschem signoff; do \
+	@for tool in ngspice xschem magic signoff; do \
 	    command -v $$tool > /dev/null || { echo "$$tool is not on PATH"; exit 1; }; \
 	done
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -187,8 +187,9 @@ abstol: setup netlist build/study/abstol.toml
 	done
 
 # Datasheet curves from the folders of the last signoff run
-plots: setup
+plots: setup layout
 	$(PYTHON) -m rouse_afe.plots build/signoff/channel/spec doc/img
+	$(PYTHON_EXE) layout/plot_layout.py build/gds/afe_core.gds doc/img/layout.png
 
 clean:
 	rm -rf build

@@ -395,6 +395,43 @@ proc pr::pocket {x0 y0 x1 y1} {
     tap n [expr {$x0 + 0.6}] [expr {$x1 - 0.6}] [expr {$y0 + 0.3}]
 }
 
+# A pocket of device rows from y0 up, its p-well on the rows' body net
+# and its deep n-well ring tapped to ring_net at the first row.
+# Returns the pocket's top, each row's body span and the drawn rows.
+proc pr::draw_pocket {name rows y0 x_pocket trunk_x dnw_x0 ring_net} {
+    set y [expr {$y0 + 2.1}]
+    set drawn {}
+    set bodies {}
+    set k 0
+    foreach pieces $rows {
+        set row [pr::draw_row $name$k $pieces $x_pocket $y p $name]
+        lappend drawn $row
+        lappend bodies [list [expr {$y - 0.3}] [expr {[dict get $row channel] - 0.5}]]
+        incr k
+        set y [dict get [pr::channel $row {}] next_tap]
+    }
+    set x_end 0
+    foreach row $drawn { set x_end [expr {max($x_end, [dict get $row tap_x])}] }
+    set ring_x [expr {$x_end + 1.0}]
+    set x1 [expr {$ring_x + 1.6}]
+    set k 0
+    foreach row $drawn {
+        set extra {}
+        if {$k == 0} {
+            set ring_y [expr {$y0 + 0.3}]
+            pr::via v1 $ring_x $ring_y
+            set extra [list [list $ring_net $ring_x $ring_y]]
+        }
+        set channel [pr::channel $row $extra]
+        pr::draw_channel $channel $trunk_x
+        set y [dict get $channel next_tap]
+        incr k
+    }
+    set y1 [expr {$y + 0.6}]
+    pr::pocket $dnw_x0 $y0 $x1 $y1
+    return [dict create y1 $y1 bodies $bodies rows $drawn]
+}
+
 # ------------------------------------------------------------------
 # draw_afe_pr
 # ------------------------------------------------------------------
@@ -509,73 +546,20 @@ proc draw_afe_pr {} {
     # out pocket, deep n-well on vdd
     # --------------------------------------------------------------
 
-    set out_y0 [expr {$y_sub_top + 1.0}]
-    set y [expr {$out_y0 + 2.1}]
-    set out_drawn {}
-    set out_bodies {}
-    set k 0
-    foreach pieces [lreverse $out_rows] {
-        set row [pr::draw_row out$k $pieces $x_pocket $y p out]
-        lappend out_drawn $row
-        lappend out_bodies [list [expr {$y - 0.3}] [expr {[dict get $row channel] - 0.5}]]
-        incr k
-        set y [dict get [pr::channel $row {}] next_tap]
-    }
-    set x_end 0
-    foreach row $out_drawn { set x_end [expr {max($x_end, [dict get $row tap_x])}] }
-    set ring_x [expr {$x_end + 1.0}]
-    set out_x1 [expr {$ring_x + 1.6}]
-    set k 0
-    foreach row $out_drawn {
-        set extra {}
-        if {$k == 0} {
-            set ring_y [expr {$out_y0 + 0.3}]
-            pr::via v1 $ring_x $ring_y
-            set extra [list [list vdd $ring_x $ring_y]]
-        }
-        set channel [pr::channel $row $extra]
-        pr::draw_channel $channel $trunk_x
-        set y [dict get $channel next_tap]
-        incr k
-    }
-    set out_y1 [expr {$y + 0.6}]
-    pr::pocket $dnw_x0 $out_y0 $out_x1 $out_y1
+    set out [pr::draw_pocket out [lreverse $out_rows] [expr {$y_sub_top + 1.0}] \
+        $x_pocket $trunk_x $dnw_x0 vdd]
+    set out_bodies [dict get $out bodies]
+    set out_drawn  [dict get $out rows]
 
     # --------------------------------------------------------------
     # vcm pocket, deep n-well on vcm
     # --------------------------------------------------------------
 
-    set vcm_y0 [expr {$out_y1 + 6.5}]
-    set y [expr {$vcm_y0 + 2.1}]
-    set vcm_drawn {}
-    set vcm_bodies {}
-    set k 0
-    foreach pieces $vcm_rows {
-        set row [pr::draw_row vcm$k $pieces $x_pocket $y p vcm]
-        lappend vcm_drawn $row
-        lappend vcm_bodies [list [expr {$y - 0.3}] [expr {[dict get $row channel] - 0.5}]]
-        incr k
-        set y [dict get [pr::channel $row {}] next_tap]
-    }
-    set x_end 0
-    foreach row $vcm_drawn { set x_end [expr {max($x_end, [dict get $row tap_x])}] }
-    set ring_x [expr {$x_end + 1.0}]
-    set vcm_x1 [expr {$ring_x + 1.6}]
-    set k 0
-    foreach row $vcm_drawn {
-        set extra {}
-        if {$k == 0} {
-            set ring_y [expr {$vcm_y0 + 0.3}]
-            pr::via v1 $ring_x $ring_y
-            set extra [list [list vcm $ring_x $ring_y]]
-        }
-        set channel [pr::channel $row $extra]
-        pr::draw_channel $channel $trunk_x
-        set y [dict get $channel next_tap]
-        incr k
-    }
-    set vcm_y1 [expr {$y + 0.6}]
-    pr::pocket $dnw_x0 $vcm_y0 $vcm_x1 $vcm_y1
+    set vcm [pr::draw_pocket vcm $vcm_rows [expr {[dict get $out y1] + 6.5}] \
+        $x_pocket $trunk_x $dnw_x0 vcm]
+    set vcm_bodies [dict get $vcm bodies]
+    set vcm_drawn  [dict get $vcm rows]
+    set vcm_y1 [dict get $vcm y1]
 
     # --------------------------------------------------------------
     # PMOS band, n-well on vdd
