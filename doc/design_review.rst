@@ -107,8 +107,9 @@ fails outright, and medium where a budget or a margin is lost.
      - Each replica drives its gate line through an nfet source
        follower, so its VDS is its VGS plus the follower's VGS.
      - ``replica_vds`` row on pr_element at every corner (at least
-       120 mV). Schematic run: 260 to 624 mV over the corners, 202 mV
-       at ff, 1.98 V and 85 C (``make margin``). Met.
+       120 mV). Schematic afe_pr: 262 to 626 mV over the corners in
+       the sign-off run, and the margin run of ``make margin`` at ff,
+       1.98 V and 85 C. Met.
    * - 10
      - The power bench fed iref from the supply source, so its figure
        held 0.18 uW of bench current.
@@ -136,7 +137,7 @@ fails outright, and medium where a budget or a margin is lost.
      - high
      - The boost pfet is switched at its gate, with nothing in series
        with its drain.
-     - pr_element ``boost_headroom_mv`` at least 150 mV (448 mV at
+     - pr_element ``boost_headroom_mv`` at least 150 mV (447 mV at
        ss_cold with out at 0.75 V, schematic), and the start-up rows at
        every corner. Met.
    * - 14
@@ -155,17 +156,21 @@ fails outright, and medium where a budget or a margin is lost.
        follows UT and the threshold difference between a short replica
        finger and a long half.
      - medium
-     - Replica fingers of L 3 um in place of 2 um and 100 units, which
-       narrowed the spread from 2.16 to 1.93 over corners and crossings.
+     - Replica fingers of L 3 um in place of 2 um, which narrowed the
+       schematic spread from 2.16 to 1.93, and 96 units, which centre the
+       extracted corner between the skewed-passive crossings.
      - ``hp_corner`` and ``hp_corner_narrow`` at every corner,
-       ``make crossings`` and ``make margin``.
+       ``make crossings`` and ``make margin``. The corners lie inside
+       0.22 to 0.54 Hz. The two skewed-passive crossings spread the
+       corner 2.6 to 1, wider than the 2.45 to 1 of that window, so they
+       keep about 7 % of margin at each end of 0.2 to 0.6 Hz, not 10 %.
    * - 16
      - The 3 % replica leakage budget cannot be met together with the
        length match.
      - medium
      - The budget is 7 % at 70 C, counted in the corner budget.
-     - ``replica_leak`` row on pr_element at every corner (6.46 % at
-       ss_hot, schematic). Met.
+     - ``replica_leak`` row on pr_element at every corner (6.20 % at
+       ss_hot, schematic afe_pr). Met.
    * - 17
      - The planned gate fault moves no locked row: THD stays under 1 %
        while the output's mean shifts about 0.18 V.

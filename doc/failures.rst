@@ -186,3 +186,63 @@ and the fix now in the design or the benches.
 - Cause: the kit's generator needs a box, which a batch Magic does not
   have until one is set.
 - Fix: ``box values 0 0 0 0`` before the first device.
+
+19. Via cuts under the kit's minimum in the core's routes
+=========================================================
+
+- Failure: the first assembled core failed LVS with vcm and out open
+  between the array, afe_pr and the ports.
+- Cause: the via stacks of the 0.6 um routes had 0.2 um cuts, under the
+  kit's minimum via sizes, so Magic made no contact.
+- Fix: every cut of the core's via stacks is at least 0.32 um.
+
+20. Channel benches on the drawn core ran fifty times slower
+============================================================
+
+- Failure: one ac run of the channel with the extracted core took 1.6
+  CPU minutes, and the 30 mismatch samples 49 CPU minutes.
+- Cause: Magic writes each of about 2900 transistor fingers as a BSIM4
+  instance of its own.
+- Fix: the channel simulates the extracted core with its parallel fingers
+  joined (rouse_afe.merge), 324 devices, and signoff checks that this
+  netlist matches the schematic.
+
+21. Joined fingers moved the corner
+===================================
+
+- Failure: with the fingers joined as one wide device (W 100 um, nf 200),
+  the high-pass corner at ss_cold read 0.320 Hz, against 0.429 Hz from the
+  unjoined extraction. At tt the two agreed within 0.01 %.
+- Cause: the kit's process corners shift an instance by its whole W, so a
+  wide device with many fingers gets other corner currents than its
+  fingers drawn one by one. A replica unit of W 1 um and nf 2 carries
+  0.459 pA at ss_cold where its two 0.5 um fingers carry 0.407 pA.
+- Fix: fingers are joined as one finger repeated with m and mult, which
+  gives exactly the current of the separate fingers at every corner and
+  keeps each finger's mismatch. The schematic's replica units (W 1 um,
+  nf 2) still see the other corner shift, so schematic and extracted
+  corners differ by up to 14 % at ss and ff.
+
+22. Array fault refused by its own build
+========================================
+
+- Failure: the planted array fault failed as "the fault's build failed,
+  which is no catch".
+- Cause: its build remade the joined netlist too, whose extraction runs
+  the LVS match that the fault breaks.
+- Fix: the array fault's build remakes only the GDS, so that LVS is the
+  check that catches it.
+
+23. Corner margin at the skewed-passive crossings
+=================================================
+
+- Failure: with 100 replica units a side, the extracted corner read
+  0.205 Hz at ff_hot_passives_high and 0.536 Hz at ss_cold_passives_low,
+  against the 0.22 to 0.54 Hz that leaves 10 % of margin inside the
+  0.2 to 0.6 Hz window.
+- Cause: the MiM capacitors' own corner moves Cf by about 12 % either way
+  on top of the process and temperature spread, so the corners and
+  crossings together span 2.6 to 1, wider than the window's 2.45 to 1.
+- Fix: 96 units a side centre the corner between the two crossings,
+  0.214 to 0.561 Hz, about 7 % inside either end. The 10 % margin at the
+  crossings is not met, and I_rep alone cannot meet it.

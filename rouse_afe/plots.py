@@ -39,7 +39,7 @@ def gain_curves(run, target):
     axes.set(xlabel="Frequency (Hz)", ylabel="Gain (dB)", ylim=(0, 45))
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=7, loc="lower center")
-    note(axes, "schematic, ac bench, every corner")
+    note(axes, "extracted core, ac bench, every corner")
     figure.tight_layout()
     figure.savefig(target)
 
@@ -53,7 +53,7 @@ def noise_curve(run, target):
     axes.loglog(np.real(freq), 1e9 * np.real(density) / gain)
     axes.set(xlabel="Frequency (Hz)", ylabel="Input noise (nV/rtHz)")
     axes.grid(True, which="both", alpha=0.3)
-    note(axes, "schematic, noise bench, tt, output density over the 40 Hz gain")
+    note(axes, "extracted core, noise bench, tt, output density over the 40 Hz gain")
     figure.tight_layout()
     figure.savefig(target)
 
@@ -70,7 +70,7 @@ def startup_curve(run, target):
     axes.set(xlabel="Time (s)", ylabel="Voltage (V)", xlim=(1e-5, time[-1]))
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=7, loc="upper left")
-    note(axes, "schematic, startup bench, ss_cold, settle falls at 0.5 s")
+    note(axes, "extracted core, startup bench, ss_cold, settle falls at 0.5 s")
     figure.tight_layout()
     figure.savefig(target)
 

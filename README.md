@@ -8,10 +8,11 @@ high-pass corner stays between 0.1 and 1 Hz over process, 1.62 to 1.98 V
 and 0 to 70 C without trimming. The feedback element is a replica-biased
 pseudo-resistor: two long nfet_01v8 halves in isolated p-wells whose
 gates sit one replica VGS above their outer terminals, where the replica
-carries a scaled copy of the bench current. The element's resistance is
-then 2 UT / I_sat with I_sat a fixed fraction of that current, so the
-corner follows the bench current and the thermal voltage instead of the
-threshold voltage.
+carries a scaled copy of the bench current. Each replica drives its gate
+line through a source follower, so it stays saturated at every corner.
+The element's resistance is then 2 UT / I_sat with I_sat a fixed
+fraction of that current, so the corner follows the bench current and
+the thermal voltage instead of the threshold voltage.
 
 ```
         10k                      +------ Cf ------+
@@ -31,29 +32,38 @@ threshold voltage.
 
 The table gives the worst figure of each row of the specification over
 the five sign-off corners (tt, ss_cold, ss_hot, ff_cold, ff_hot). Every
-figure comes from the run `signoff run signoff/channel.toml` on the
-schematic netlists with estimated wire loads. None is extracted yet,
-because the core is not drawn.
+figure comes from the run `signoff run signoff/channel.toml`, in which
+the drawn core (OTA, pseudo-resistors and capacitor array) is extracted
+from its layout with its capacitance, and afe_bias and afe_buf are
+schematics with estimated wire loads. The drawn core alone is signed off
+by `signoff run signoff/core.toml` (DRC, LVS and its gain row).
 
 | Row | Limit | Worst figure | Corner | Source |
 |---|---|---|---|---|
-| Mid-band gain at 40 Hz | 39 to 41 dB | 39.90 dB | ff_hot | schematic |
-| High-pass corner | 0.1 to 1 Hz | 0.314 to 0.599 Hz | ss_hot, ff_hot | schematic |
-| High-pass corner, 30 mismatch samples | 0.1 to 1 Hz | 0.287 to 0.368 Hz | tt | schematic |
-| Low-pass corner into 5 pF | at least 1 kHz | 13.6 kHz | ss_hot | schematic |
-| Input-referred noise, 0.5 Hz to 1 kHz | at most 5 uVrms | 1.87 uVrms | ss_hot | schematic |
-| Supply power at 1.8 V, 27 C | at most 15 uW | 11.4 uW | tt | schematic |
-| THD, 5 mVpp at 10 Hz | at most 1 % | 0.19 % | ff_hot | schematic |
-| Supply rejection at 100 Hz, input-referred | at least 50 dB | 95.4 dB | ss_cold | schematic |
-| Gain on a 1 mVpp 10 Hz input (transient) | 39 to 41 dB | 39.94 dB | ff_hot | schematic |
-| Phase margin of the channel loop | at least 60 deg | 88.4 deg | ff_hot | schematic |
-| Cold power-up, out and vp within 5 mV of vcm | at most 1 s | 0.31 s | ss_hot | schematic |
-| Stretch: high-pass corner | 0.2 to 0.6 Hz | 0.599 Hz | ff_hot | schematic |
-| Stretch: input-referred noise | at most 3 uVrms | 1.87 uVrms | ss_hot | schematic |
+| Mid-band gain at 40 Hz | 39 to 41 dB | 39.90 dB | ff_hot | extracted core |
+| High-pass corner | 0.1 to 1 Hz | 0.270 to 0.442 Hz | ff_hot, ss_cold | extracted core |
+| High-pass corner, 30 mismatch samples | 0.1 to 1 Hz | 0.307 to 0.391 Hz | tt | extracted core |
+| Low-pass corner into 5 pF | at least 1 kHz | 12.8 kHz | ss_hot | extracted core |
+| Input-referred noise, 0.5 Hz to 1 kHz | at most 5 uVrms | 1.92 uVrms | ff_hot | extracted core |
+| Supply power at 1.8 V, 27 C | at most 15 uW | 11.2 uW | tt | extracted core |
+| THD, 5 mVpp at 10 Hz | at most 1 % | 0.11 % | ss_cold | extracted core |
+| Supply rejection at 100 Hz, input-referred | at least 50 dB | 92.5 dB | ss_cold | extracted core |
+| Gain on a 1 mVpp 10 Hz input (transient) | 39 to 41 dB | 39.93 dB | ss_hot | extracted core |
+| Phase margin of the channel loop | at least 60 deg | 87.7 deg | ff_hot | extracted core |
+| Cold power-up, out and vp within 5 mV of vcm | at most 1 s | 0.50 s | every corner | extracted core |
+| Output shift at 500 mVpp, 10 Hz | within 120 mV | 30.8 mV | ff_hot | extracted core |
+| Replica drain-source voltage, settle low | at least 120 mV | 262 mV | ff_hot | schematic afe_pr |
+| Replica drain leakage | at most 7 % of I_rep | 6.2 % | ss_hot | schematic afe_pr |
+| Drawn core gain at 40 Hz, loop closed at out | 39 to 41 dB | 39.95 dB | ss_hot | extracted core |
+| Stretch: high-pass corner | 0.2 to 0.6 Hz | 0.270 to 0.442 Hz | ff_hot, ss_cold | extracted core |
+| Stretch: input-referred noise | at most 3 uVrms | 1.92 uVrms | ff_hot | extracted core |
 | Model against channel, high-pass corner | at most 20 % | not built | | |
 
-The datasheet in doc/datasheet.rst gives the figures at every corner,
-the operating points, the noise contributions and the block benches.
+The power-up figure reads 0.50 s because the release of settle at 0.5 s
+kicks out by 7 to 8 mV for a moment. Out and vp are within 5 mV of vcm
+from 0.08 to 0.13 s on. The datasheet in doc/datasheet.rst gives the
+figures at every corner, the operating points, the noise contributions,
+the layout, the crossings and the block benches.
 
 ## 2. Use
 
@@ -67,10 +77,13 @@ make results
 make test
 ```
 
-`make test` is what CI runs, through `.ci/run`. The studies `make op`,
-`make gmin`, `make step`, `make startup-low`, `make crossings` and
-`make blocks` are run by hand, and their results are recorded in the
-datasheet.
+`make test` is what CI runs, through `.ci/run`. It builds the netlists
+and the core's layout, runs the tests, and then `signoff run` on
+signoff/channel.toml and signoff/core.toml. The studies `make op`,
+`make gmin`, `make abstol`, `make step`, `make startup-low`,
+`make crossings`, `make margin`, `make mismatch-hot`, `make noise-blocks`
+and `make blocks` are run by hand, and their results are recorded in the
+datasheet with the run that made them.
 
 ## 3. Tools
 
@@ -81,6 +94,8 @@ The project needs the following tools, which the machine image carries.
 | signoff | The project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. |
 | ngspice 45 | Every bench |
 | xschem | Netlists of the leaf cells |
+| Magic 8.3 | The core's layout script, and through signoff its extraction and DRC |
+| Netgen, KLayout | LVS and the kit's DRC deck, run by signoff; KLayout's Python module draws the layout picture |
 | SKY130 (sky130A under PDK_ROOT) | Device models and symbols |
 | Python 3.11 with numpy, scipy, pytest, matplotlib | The measurement package rouse_afe and its tests |
 
@@ -94,16 +109,17 @@ on such files.
 | Path | Contents |
 |---|---|
 | cells/ | xschem leaf cells afe_ota, afe_pr, afe_caps, afe_bias, afe_buf and their symbols |
-| spice/ | Hand-written upper levels afe_core and afe_channel, and the estimated wire loads |
+| spice/ | Hand-written upper levels afe_core and afe_channel, and the estimated wire loads between core, bias and buffer |
+| layout/ | The core's Magic script afe_core.tcl with one file a block, and the layout picture script |
 | benches/ | Channel benches, one plain ngspice deck each, and block benches in benches/blocks/ |
-| rouse_afe/ | Measurement package: raw reader, corner, noise, THD, settling and loop-gain extraction |
-| tests/ | pytest tests of the package, with the decks that they simulate in tests/cases/ |
+| rouse_afe/ | Measurement package: raw reader, corner, noise, THD, settling, step-response and loop-gain extraction, and the joining of parallel fingers in the extracted core |
+| tests/ | pytest tests of the package, with the decks that they simulate in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | The sign-off configuration, the locked limits and the pending list |
 | doc/ | Datasheet, design review, design failures and the datasheet curves |
 
 ## 5. Open items
 
 signoff/pending lists every row and part that is not met or not built,
-and CI prints it. The drawn and extracted core, the Verilog-A model with
-its agreement row and the ECG record, and the planned faults are not
-built yet. Every figure above is a schematic figure.
+and CI prints it. The Verilog-A model with its agreement row, its own
+corner row and fault entry, and the 10 s ECG record are not built yet.
+The channel has no logic: settle is a level driven by the system.
