@@ -83,7 +83,7 @@ build/merged/afe_core.spice: build/gds/afe_core.gds rouse_afe/merge.py
 # Main job: every channel bench at tt
 # ------------------------------------------------------------------
 
-results: setup netlist
+results: setup netlist layout
 	@for bench in $(BENCHES); do $(SIM) $$bench --corner tt --samples 0 | head -1; done
 
 # ------------------------------------------------------------------
@@ -118,18 +118,18 @@ layout-%: netlist
 # Studies, run by hand and recorded in doc/
 # ------------------------------------------------------------------
 
-blocks: setup netlist
+blocks: setup netlist layout
 	@for bench in $(BLOCKS); do \
 	    for corner in $(CORNERS); do $(SIM) $$bench --corner $$corner --samples 0 | head -1; done; \
 	done
 
 # Studies that probe devices by their schematic names
-op: setup netlist
+op: setup netlist layout
 	@for corner in tt ss_cold ss_hot ff_hot; do \
 	    $(SIM) op --corner $$corner --schematic | head -1 | tr ',' '\n'; \
 	done
 
-noise-blocks: setup netlist
+noise-blocks: setup netlist layout
 	@for corner in $(CORNERS); do $(SIM) noise_blocks --corner $$corner --schematic | head -1; done
 
 # The ac bench with gmin a decade higher, from a copy of the configuration
@@ -137,16 +137,16 @@ build/study/gmin.toml: $(CONFIG)
 	@mkdir -p $(@D)
 	sed 's/gmin=1e-18/gmin=1e-17/' $< > $@
 
-gmin: setup netlist build/study/gmin.toml
+gmin: setup netlist layout build/study/gmin.toml
 	$(SIM) ac --corner tt --samples 0 | head -1 | tee build/study/gmin_18.txt
 	signoff sim build/study/gmin.toml ac --corner tt --samples 0 | head -1 | tee build/study/gmin_17.txt
 	$(PYTHON) -m rouse_afe.compare fhp_hz 2 build/study/gmin_18.txt build/study/gmin_17.txt
 
-step: setup netlist
+step: setup netlist layout
 	$(SIM) step --corner tt | head -1
 	-$(SIM) step --corner tt --at boost=0 --at tstop=150 | head -1
 
-startup-low: setup netlist
+startup-low: setup netlist layout
 	-$(SIM) startup --corner tt --at boost=0 --at tstop=30 | head -1
 
 # Supply crossings by --at, skewed passives from two extra corners
@@ -154,7 +154,7 @@ build/study/crossings.toml: $(CONFIG) studies/crossing_corners.toml
 	@mkdir -p $(@D)
 	cat $^ > $@
 
-crossings: setup netlist build/study/crossings.toml
+crossings: setup netlist layout build/study/crossings.toml
 	@for bench in $(SHORT) ac thd startup; do \
 	    $(SIM) $$bench --corner ff_hot --at vdd=1.62 --samples 0 | head -1; \
 	    $(SIM) $$bench --corner ss_cold --at vdd=1.98 --samples 0 | head -1; \
@@ -164,11 +164,11 @@ crossings: setup netlist build/study/crossings.toml
 	done
 
 # The element beyond the range's edge, at ff, 1.98 V and 85 C
-margin: setup netlist
+margin: setup netlist layout
 	@for temp in 70 85; do $(SIM) pr_element --corner ff_hot --at temp=$$temp | head -1; done
 
 # Mismatch where the junctions leak most, 30 fixed-seed samples
-mismatch-hot: setup netlist
+mismatch-hot: setup netlist layout
 	@mkdir -p build/study
 	@for corner in ss_hot ff_hot; do \
 	    $(SIM) ac --corner $$corner --samples 30 > build/study/mismatch_$$corner.txt; \
@@ -180,7 +180,7 @@ build/study/abstol.toml: $(CONFIG)
 	@mkdir -p $(@D)
 	sed 's/gmin=1e-18/gmin=1e-18 abstol=1e-13/' $< > $@
 
-abstol: setup netlist build/study/abstol.toml
+abstol: setup netlist layout build/study/abstol.toml
 	@for bench in ac thd; do \
 	    $(SIM) $$bench --corner tt --samples 0 | head -1; \
 	    signoff sim build/study/abstol.toml $$bench --corner tt --samples 0 | head -1; \

@@ -6,10 +6,13 @@ rouse-afe corner crossings
 =======
 
 The crossings are the combinations of the specification's ranges that
-the five sign-off corners leave out. ``make crossings`` runs the ac, thd,
-startup and pr_element benches once at each of them, on the schematic
-netlists. The supply crossings move vdd on a sign-off corner with
-``--at``. The skewed passives are two extra corners, in
+the five sign-off corners leave out. ``make crossings`` runs the
+shortest bench of every block (ota_open, bias_out, buf_load, pr_element
+and replica_loop) and the channel's ac, thd and startup benches once at
+each of them. The channel benches simulate the extracted core with
+afe_bias and afe_buf as schematics, and the block benches hold their
+block alone as a schematic. The supply crossings move vdd on a sign-off
+corner with ``--at``. The skewed passives are two extra corners, in
 studies/crossing_corners.toml, whose resistors and capacitors lie at the
 other end from the transistors.
 
@@ -45,8 +48,10 @@ other end from the transistors.
 2. Results
 ==========
 
-Every crossing meets every row that its benches measure. The table gives
-the figures of the one run of ``make crossings`` on the schematic.
+Every crossing meets every row that its benches measure, and every
+headroom of the budget keeps at least 150 mV. The table gives the
+figures of one run of ``make crossings`` on the design with 96 replica
+units a side.
 
 .. list-table::
    :header-rows: 1
@@ -56,47 +61,126 @@ the figures of the one run of ``make crossings`` on the schematic.
      - ss_cold at 1.98 V
      - ss_cold_passives_low
      - ff_hot_passives_high
-   * - Gain at 40 Hz (dB)
+   * - Gain at 40 Hz (dB), extracted core
      - 39.89
-     - 39.94
-     - 39.93
+     - 39.92
+     - 39.97
      - 39.91
-   * - High-pass corner (Hz)
-     - 0.598
-     - 0.376
-     - 0.474
-     - 0.471
-   * - Low-pass corner (kHz)
-     - 17.9
-     - 14.3
-     - 18.2
-     - 14.0
-   * - THD, 5 mVpp at 10 Hz (%)
-     - 0.186
-     - 0.093
-     - 0.117
-     - 0.148
-   * - Output shift at 500 mVpp (mV)
-     - 18.1
-     - 5.8
-     - 6.7
+   * - High-pass corner (Hz), extracted core
+     - 0.267
+     - 0.445
+     - 0.561
+     - 0.214
+   * - Low-pass corner (kHz), extracted core
+     - 16.7
+     - 13.4
      - 16.8
-   * - Cold power-up to out and vp within 5 mV (s)
-     - 0.21
-     - 0.24
-     - 0.19
-     - 0.26
+     - 13.1
+   * - THD, 5 mVpp at 10 Hz (%), extracted core
+     - 0.091
+     - 0.114
+     - 0.140
+     - 0.074
+   * - Output shift at 500 mVpp (mV), extracted core
+     - 28.9
+     - 9.2
+     - 9.0
+     - 29.3
+   * - Drift of the output's mean, last cycle (mV), extracted core
+     - 0.043
+     - 0.010
+     - 0.003
+     - 0.082
+   * - Power-up, out and vp within 5 mV at the end (mV), extracted core
+     - 0.027, 0.045
+     - 0.048, 0.037
+     - 0.050, 0.046
+     - 0.032, 0.068
+   * - OTA DC gain (dB) and gain-bandwidth (MHz)
+     - 86.6, 1.88
+     - 90.7, 1.57
+     - 89.0, 1.93
+     - 88.2, 1.52
+   * - OTA tail VSD (mV)
+     - 477
+     - 665
+     - 306
+     - 836
+   * - Bias output margin, worst output (mV)
+     - 350
+     - 614
+     - 254
+     - 710
+   * - Buffer sink margin at out = 0.25 V (mV)
+     - 199
+     - 209
+     - 209
+     - 199
    * - Element R (Gohm)
-     - 298
-     - 375
-     - 377
-     - 298
+     - 550
+     - 359
+     - 362
+     - 545
+   * - Replica VDS, settle low / high (mV)
+     - 263 / 289
+     - 624 / 424
+     - 626 / 423
+     - 262 / 290
    * - Replica leakage (% of I_rep)
-     - 1.6
+     - 5.98
      - 0.001
      - 0.001
-     - 1.6
+     - 5.94
+   * - Boost ratio, and its drain's headroom (mV)
+     - 975, 581
+     - 1055, 806
+     - 1048, 447
+     - 980, 940
+   * - Gate line dip at the falling settle edge (% of step), and its
+       settling (ms)
+     - 79, 1.7
+     - 210, 3.6
+     - 212, 3.3
+     - 78, 1.9
 
-The output shift at 500 mVpp and 70 C stays below 20 mV, against the
-0.12 V that the headroom rows allow. No block stopped working at a
-crossing, so no crossing was added as a row.
+The power-up bench prints 0.50 s at every crossing for the same reason as
+at the corners: the falling settle edge kicks out by a few millivolts for
+a moment after out and vp have settled.
+
+The high-pass corner spans 0.214 to 0.561 Hz over the corners and
+crossings. It stays inside the 0.2 to 0.6 Hz window with about 7 % of
+margin at each end, not the 10 % that the corner budget asks for, because
+the skewed-passive crossings move Cf by about 12 % on top of the process
+and temperature spread. No block stopped working at a crossing, so no
+crossing was added as a row.
+
+3. Margin run beyond the range
+==============================
+
+``make margin`` runs pr_element at ff, 1.98 V and 85 C, outside the
+specification's temperature range, beside the same bench at 70 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff, 1.98 V, 70 C
+     - ff, 1.98 V, 85 C
+   * - Element R (Gohm)
+     - 545
+     - 508
+   * - 1/(2 pi R Cf) (Hz)
+     - 0.292
+     - 0.313
+   * - Replica VDS (mV)
+     - 262
+     - 205
+   * - Replica leakage (% of I_rep)
+     - 5.9
+     - 25.6
+
+From 70 to 85 C at ff the corner rises 0.50 %/C (schematic afe_pr). The
+diode-connected replica of the first build rose 3.3 %/C there, because
+its VDS had fallen to a few UT. The replica stays saturated at 85 C, and
+the corner's rise there comes from the replica's drain leakage, which
+grows about 4 times from 70 to 85 C.

@@ -240,7 +240,72 @@ their schematic names, so it runs on the schematic of the whole channel.
 Each margin is the device's magnitude of VDS less that of the model's
 VDSAT, and every one must be at least 150 mV.
 
-@@OP@@
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - vcm + VSG of the pair (V), at most 1.47
+     - 1.244
+     - 1.314
+     - 1.167
+     - 1.144
+   * - OTA output vout at rest (V)
+     - 0.940
+     - 0.984
+     - 0.911
+     - 0.878
+   * - Replica VGS (mV)
+     - 99
+     - 174
+     - 25
+     - -12
+   * - Pair margin, M1 / M2 (mV)
+     - 347 / 339
+     - 410 / 394
+     - 246 / 236
+     - 250 / 252
+   * - Tail margin over the swing (mV)
+     - 512
+     - 266
+     - 403
+     - 786
+   * - Second-stage source M7 margin over the swing (mV)
+     - 568
+     - 347
+     - 410
+     - 802
+   * - Second-stage M6 margin over the swing (mV)
+     - 401
+     - 467
+     - 331
+     - 305
+   * - Buffer sink margin over the swing (mV)
+     - 205
+     - 209
+     - 200
+     - 200
+   * - Wilson outputs ib_ota / ib_buf / ib_pr (mV)
+     - 589 / 578 / 655
+     - 298 / 286 / 370
+     - 510 / 501 / 576
+     - 927 / 915 / 989
+   * - Out-side replica source margin over the swing (mV)
+     - 511
+     - 189
+     - 455
+     - 899
+   * - DC current through PR_f (fA)
+     - 0.0007
+     - 0.0001
+     - 0.077
+     - 0.021
+
+The DC current through PR_f is largest at ss_hot, 0.077 fA, against an
+element saturation current of about 110 fA.
 
 Note that the kit's cards have gate tunnelling switched off, so the
 4000 um2 of pair gate on vp and vn leaks nothing in these runs. That
@@ -256,7 +321,25 @@ over the gain at 40 Hz, with both 10 kohm electrodes in the circuit. The
 split by block names schematic devices, so ``make noise-blocks`` runs it
 on the schematic. The table gives that split at tt.
 
-@@NOISE@@
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - uVrms
+   * - Input pair
+     - 1.47
+   * - NMOS mirror load
+     - 0.92
+   * - Electrodes, 2 x 10 kohm
+     - 0.59
+   * - Pseudo-resistors
+     - 0.04
+   * - Everything else
+     - 0.07
+   * - Total (schematic)
+     - 1.83
+
+The extracted core gives 1.86 uVrms at tt in the run of section 3.
 
 Note that the kit's BSIM4 cards give the pseudo-resistors far less noise
 than 4kT/R. The kT/C estimate for the two elements, shaped by the
@@ -277,7 +360,13 @@ corner, in the run of section 3.
 
 .. image:: img/startup.png
 
-@@STEP@@
+``make step`` records the recovery from a 50 mV step on the signal
+electrode at tt, on the extracted core. With settle raised for 0.5 s at
+the step, out is back within 5 mV of vcm 0.050 s after the step, and the
+falling settle edge then kicks it by 6.9 mV for a moment, so the printed
+recovery_s reads 0.5 s. With settle held low, out stays at the rail,
+0.85 V above vcm, and recovers only after 53 s, because vp and vn then
+move at about I_sat / Cin.
 
 7. Pseudo-resistor and replica
 ==============================
@@ -482,9 +571,34 @@ and startup benches once more at ff with 1.62 V and 70 C, at ss with
 1.98 V and 0 C, and at two corners whose passives are skewed against the
 transistors. Its results are recorded in doc/crossings.rst.
 
-@@MARGIN@@
+``make margin`` runs pr_element once more at ff, 1.98 V and 85 C, outside
+the specification's range. There the corner rises 0.50 %/C from 70 C
+(schematic afe_pr), against 3.3 %/C for the diode-connected replica of
+the first build, and the replica's VDS is still 205 mV. doc/crossings.rst
+gives the run.
 
-@@MISMATCH@@
+The corners and crossings together span 0.214 to 0.561 Hz (extracted
+core), about 7 % inside either end of the 0.2 to 0.6 Hz window.
+
+``make mismatch-hot`` runs the ac bench with 30 fixed-seed samples at
+ss_hot and ff_hot, where the junctions leak most. The table gives the
+spread of that run, extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_hot, 30 samples
+     - ff_hot, 30 samples
+   * - High-pass corner (Hz)
+     - 0.290 to 0.357, sigma 0.014
+     - 0.242 to 0.309, sigma 0.013
+   * - Output offset from vcm (mV)
+     - -0.80 to 1.00, sigma 0.48
+     - -1.14 to 1.09, sigma 0.59
+   * - Gain at 40 Hz (dB)
+     - 39.89 to 39.98
+     - 39.90 to 39.98
 
 Note that the schematic and the extracted core give different corners at
 ss and ff. The schematic's replica units are W 1 um with two fingers,

@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-The package reads the raw files that the ngspice testbenches write and extracts the figures of the amplifier channel. The reader in `raw.py` takes binary and ascii files, real and complex plots, and several plots in one file. Vectors are keyed by lower-case name. The measurements in `measure.py` take numpy arrays, and `post.py` joins the two for each testbench.
+The package reads the raw files that the ngspice testbenches write and extracts the figures of the amplifier channel. The reader in `raw.py` takes binary and ascii files, real and complex plots, and several plots in one file. Vectors are keyed by lower-case name. The measurements in `measure.py` take numpy arrays, and `post.py` joins the two for each testbench. `merge.py` joins the parallel transistor fingers of the extracted core's netlist, so that the channel benches simulate the drawn core about as fast as its schematic.
 
 Every figure is printed as `name = number` on its own line. A missing file, a truncated or garbled raw file, a NaN, a value outside the sweep or a corner that is not crossed ends the run with a message on stderr and exit status 1, and nothing is printed to stdout.
 
@@ -22,13 +22,14 @@ The contract with the testbenches is given in the table below.
 | --- | --- | --- | --- |
 | `ac` | ac.raw: `frequency`, `v(out)`, `v(ep)`, `v(en)` | | `gain_db`, `fhp_hz`, `flp_hz` |
 | `noise` | noise.raw: `frequency`, `onoise_spectrum`; gain.raw as ac.raw; with `--groups`, noise_total.raw: ngspice's integrated totals | `--groups` | `vn_in_uvrms`, `vn_out_uvrms`; with `--groups`, `vn_pair_uvrms`, `vn_load_uvrms`, `vn_pseudo_uvrms`, `vn_electrodes_uvrms`, `vn_rest_uvrms` |
-| `thd` | thd.raw: `time`, `v(out)`, `v(vcm)` | `--freq` (required), `--cycles 4`, `--harmonics 10` | `thd_pct`, `out_shift_mv` |
+| `thd` | thd.raw: `time`, `v(out)`, `v(vcm)` | `--freq` (required), `--cycles 4`, `--harmonics 10` | `thd_pct`, `out_shift_mv`, `out_drift_mv` |
 | `psrr` | psrr_dm.raw: `frequency`, `v(out)`, `v(ep)`, `v(en)`; psrr_sup.raw: `frequency`, `v(out)`, `v(vdd)` | | `psrr_db` |
 | `power` | power.raw: `time`, `v(vdd)`, `i(vsup)` | | `power_uw` |
 | `function` | function.raw: `time`, `v(out)`, `v(ep)`, `v(en)` | `--freq` (required), `--cycles 4`, `--harmonics 10` | `gain_db` |
 | `loop` | loop.raw: `frequency`, `tv`, `ti` | | `pm_deg`, `ugf_hz` |
 | `startup` | startup.raw: `time`, `v(out)`, `v(vcm)`, `v(vp)` | `--tol 5e-3` | `settle_s`, `out_error_mv`, `vp_error_mv` |
 | `step` | step.raw: `time`, `v(out)`, `v(vcm)` | `--step` (required), `--tol 5e-3` | `recovery_s`, `out_peak_mv` |
+| `replica_loop` | replica_loop.raw: `time` and each `--node` | `--node` (repeated, required), `--event NAME START STOP` (repeated, required) | `overshoot_NODE_NAME_pct`, `settle_NODE_NAME_us` for every node and event |
 | `oplog` | none | | none; only the log is checked |
 
 Each raw file must hold exactly one plot with the listed vectors, and other plots in the same file are ignored. Every bench first reads the run's run.log, when there is one, and fails if ngspice fell back to a transient operating point.
@@ -45,7 +46,8 @@ The figures are defined in the table below. H is the differential response v(out
 | `vn_out_uvrms` | uV | output noise density integrated from 0.5 Hz to 1 kHz |
 | `vn_in_uvrms` | uV | `vn_out_uvrms` divided by \|H\| at 40 Hz from gain.raw |
 | `thd_pct` | % | 100 sqrt(A2^2 + ... + AK^2)/A1 |
-| `out_shift_mv` | mV | fitted offset of v(out) less that of v(vcm), over the same cycles |
+| `out_shift_mv` | mV | fitted offset of v(out) at the end of the record less the mean of v(vcm) over the same cycles |
+| `out_drift_mv` | mV | fitted drift of the mean of v(out) over one cycle, at the end of the record |
 | `vn_GROUP_uvrms` | uV | `vn_in_uvrms` times the share of the group's devices in ngspice's integrated output noise, added in power |
 | `psrr_db` | dB | 20 log10 of \|H\| over \|v(out)/v(vdd)\|, both at 100 Hz |
 | `power_uw` | uW | mean of -v(vdd) i(vsup) over the last half of the record |
@@ -57,6 +59,8 @@ The figures are defined in the table below. H is the differential response v(out
 | `vp_error_mv` | mV | \|v(vp) - v(vcm)\| at the end of the record |
 | `recovery_s` | s | time from `--step` after which \|v(out) - v(vcm)\| stays within `--tol` |
 | `out_peak_mv` | mV | largest \|v(out) - v(vcm)\| after `--step` |
+| `overshoot_NODE_NAME_pct` | % | largest excursion of the node past its final value within the event's window, in percent of the step |
+| `settle_NODE_NAME_us` | us | time from the event's start after which the node stays within 1 % of the step of its final value |
 
 The loop gain T is formed from the two injection loop gains as T = (Tv Ti - 1)/(Tv + Ti + 2), for a closed loop of 1/(1 + T). Its phase is unwrapped from the lowest frequency.
 
@@ -64,13 +68,13 @@ The loop gain T is formed from the two injection loop gains as T = (Tv Ti - 1)/(
 
 Magnitudes are interpolated linearly in dB against log frequency, and sweeps can be given in either order. The noise power density is integrated segment by segment as a power law between sweep points, which is exact for white and 1/f noise. The band ends are interpolated in the same way.
 
-Sine figures use the last `--cycles` whole cycles of the record. The record is resampled on a uniform grid by a cubic spline, because ngspice time steps are not uniform. An offset and harmonics 1 to `--harmonics` are then fitted by least squares. Linear resampling was found to leave a distortion floor near 0.02 % on a coarse time grid, against 2e-5 % for the spline.
+Sine figures use the last `--cycles` whole cycles of the record. The record is resampled on a uniform grid by a cubic spline, because ngspice time steps are not uniform. An offset and harmonics 1 to `--harmonics` are then fitted by least squares. The THD fit adds a straight ramp of the mean, so an output mean that still settles neither leaks into the harmonics nor hides in the offset. Linear resampling was found to leave a distortion floor near 0.02 % on a coarse time grid, against 2e-5 % for the spline.
 
 Power is averaged with trapezoid weights over the nonuniform time steps. Settling is found by linear interpolation of the last exit from the tolerance band.
 
 ## 5 Tests
 
-The tests in `tests/` run the decks in `tests/cases/` with `ngspice -b` into a temporary folder, and they also use synthetic arrays and raw files. Raw files are never kept in the repository. The suite is run from the project root:
+The merge of extracted fingers is tested on short synthetic netlists: fingers joined with their junction areas, drain and source swapped in both orders, fingers of other nets or sizes kept apart, and garbled, truncated or missing netlists, which must fail. The tests in `tests/` run the decks in `tests/cases/` with `ngspice -b` into a temporary folder, and they also use synthetic arrays and raw files. Raw files are never kept in the repository. The suite is run from the project root:
 
     python3 -m pytest -q tests
 
