@@ -614,9 +614,10 @@ signoff/channel.toml sets gmin to 1e-18 S, because ngspice's default of
 abstol stays at its default of 1 pA. ``make gmin`` runs the ac bench at
 tt with gmin a decade higher, and ``make abstol`` runs the ac and thd
 benches at tt with abstol at 0.1 pA. In both studies, run on the
-schematic after the follower gate drive was built, no printed digit of
-gain, high-pass corner, low-pass corner, THD or output shift moved
-(fhp_hz 0.34874 Hz, thd_pct 0.090728 %).
+extracted core of the final design, no printed digit of the high-pass
+corner, THD or output shift moved (fhp_hz 0.34746 Hz, thd_pct 0.094447 %,
+out_shift_mv 8.7807 mV). The gmin study moved the output offset from
+25.9 to 26.5 uV and the low-pass corner by 3 Hz.
 
 11. Blocks
 ==========

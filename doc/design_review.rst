@@ -205,7 +205,9 @@ fails outright, and medium where a budget or a margin is lost.
      - low
      - The options set gmin alone, and this table says so. The ac and
        thd benches run at tt with abstol a decade lower.
-     - ``make abstol``, recorded in the datasheet.
+     - ``make abstol`` on the extracted core: no printed digit of the
+       high-pass corner, THD or output shift moved. Recorded in the
+       datasheet.
    * - 22
      - A start-up bench that begins with vp and vn at vcm, because only
        vdd ramps and the DC solution charges them, passes with a settle
