@@ -162,6 +162,7 @@ crossings: setup netlist layout build/study/crossings.toml
 	        signoff sim build/study/crossings.toml $$bench --corner $$corner --samples 0 | head -1; \
 	    done; \
 	done
+	@$(MAKE) --no-print-directory margin
 
 # The element beyond the range's edge, at ff, 1.98 V and 85 C
 margin: setup netlist layout

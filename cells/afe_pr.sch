@@ -138,7 +138,7 @@ T {vcm pocket: 96 units of two 0.5 um fingers,
 L 3, on shared drains. R = 2 UT / I_sat with
 I_sat = I_rep / (192 x 20/3) less the L effect.
 L 3 against L 2 narrows the corner spread
-from 2.16 to 1.9; drain leakage 6.5 % of
+from 2.16 to 1.9; drain leakage 6.2 % of
 I_rep at 70 C} 260 -200 0 0 0.2 0.2 {}
 T {follower, body on vcm, W/L 4: VGS 0.3 to
 0.5 V at 4 nA, so the replica's VDS stays

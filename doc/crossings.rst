@@ -157,8 +157,9 @@ crossing was added as a row.
 3. Margin run beyond the range
 ==============================
 
-``make margin`` runs pr_element at ff, 1.98 V and 85 C, outside the
-specification's temperature range, beside the same bench at 70 C.
+``make crossings`` ends with ``make margin``, which runs pr_element at
+ff, 1.98 V and 85 C, outside the specification's temperature range,
+beside the same bench at 70 C.
 
 .. list-table::
    :header-rows: 1
