@@ -62,8 +62,7 @@ proc device_nets {devices name} {
 # {layer x0 y0 x1 y1} in um of the cell's own coordinates.
 
 foreach block {afe_caps afe_ota afe_pr} {
-    set path [file join $root layout $block.tcl]
-    if {[file exists $path]} { source $path }
+    source [file join $root layout $block.tcl]
 }
 
 proc write_block_gds {block} {
@@ -121,7 +120,6 @@ proc core_level {layer} {
 
 # Pin of a placed block in core coordinates
 proc core_pin {pins block net} {
-    global placement
     lassign [dict get $pins $block] x y
     lassign [dict get [dict get $pins $block.ports] $net] layer x0 y0 x1 y1
     return [list $layer [expr {$x + $x0}] [expr {$y + $y0}] [expr {$x + $x1}] [expr {$y + $y1}]]
