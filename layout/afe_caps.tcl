@@ -46,20 +46,8 @@ proc caps::snap {value} {
     return [expr {round($value / $grid) * $grid}]
 }
 
-# Box in internal units, which keeps Magic from echoing every box
-proc caps::area {x0 y0 x1 y1} {
-    variable grid
-    set corners {}
-    foreach value [list $x0 $y0 $x1 $y1] {
-        lappend corners [expr {round($value / $grid)}]i
-    }
-    box values {*}$corners
-}
-
-proc caps::rect {layer x0 y0 x1 y1} {
-    area $x0 $y0 $x1 $y1
-    paint $layer
-}
+interp alias {} caps::area {} core_box
+interp alias {} caps::rect {} core_rect
 
 # Square via centred on a point
 proc caps::via {layer size x y} {

@@ -55,6 +55,26 @@ proc device_nets {devices name} {
 }
 
 # ------------------------------------------------------------------
+# Painting, coordinates in um, shared by every block
+# ------------------------------------------------------------------
+# Boxes are given in internal units on the 5 nm grid, which keeps
+# Magic from echoing every box and from reading a bare number as lambda.
+
+proc core_snap {value} {
+    return [expr {round($value * 200.0)}]
+}
+
+proc core_box {x0 y0 x1 y1} {
+    box values [core_snap [expr {min($x0, $x1)}]]i [core_snap [expr {min($y0, $y1)}]]i \
+        [core_snap [expr {max($x0, $x1)}]]i [core_snap [expr {max($y0, $y1)}]]i
+}
+
+proc core_rect {layer x0 y0 x1 y1} {
+    core_box $x0 $y0 $x1 $y1
+    paint $layer
+}
+
+# ------------------------------------------------------------------
 # Blocks
 # ------------------------------------------------------------------
 # Each block file defines draw_BLOCK, which builds the Magic cell BLOCK
@@ -82,16 +102,6 @@ if {[info exists ::env(AFE_BLOCK)] && $::env(AFE_BLOCK) ne ""} {
 # ------------------------------------------------------------------
 # Core assembly
 # ------------------------------------------------------------------
-
-# Helpers in um, snapped to the 5 nm grid
-proc core_snap {value} {
-    return [expr {round($value * 200.0)}]
-}
-
-proc core_rect {layer x0 y0 x1 y1} {
-    box values [core_snap $x0]i [core_snap $y0]i [core_snap $x1]i [core_snap $y1]i
-    paint $layer
-}
 
 # Via stack from metal `from` up to metal `to`, a square of `size` um
 # centred on (x, y), with every metal between drawn to enclose it. The

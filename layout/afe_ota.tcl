@@ -6,18 +6,8 @@
 # Drawing helpers, coordinates in um
 # ------------------------------------------------------------------
 
-proc ota_grid {value} {
-    return [expr {round($value * 200.0) / 200.0}]
-}
-
-proc ota_box {x0 y0 x1 y1} {
-    box values [ota_grid $x0]um [ota_grid $y0]um [ota_grid $x1]um [ota_grid $y1]um
-}
-
-proc ota_paint {layer x0 y0 x1 y1} {
-    ota_box $x0 $y0 $x1 $y1
-    paint $layer
-}
+interp alias {} ota_box {} core_box
+interp alias {} ota_paint {} core_rect
 
 # Via cut areas with their metal enclosures, centred on (x, y)
 proc ota_via {kind x y {width 0} {height 0}} {

@@ -30,19 +30,8 @@ namespace eval pr {
 # Painting, coordinates in um
 # ------------------------------------------------------------------
 
-proc pr::area {x0 y0 x1 y1} {
-    variable grid
-    set corners {}
-    foreach value [list $x0 $y0 $x1 $y1] {
-        lappend corners [expr {round($value / $grid)}]i
-    }
-    box values {*}$corners
-}
-
-proc pr::rect {layer x0 y0 x1 y1} {
-    area [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]
-    paint $layer
-}
+interp alias {} pr::area {} core_box
+interp alias {} pr::rect {} core_rect
 
 # Via with its metal enclosures, centred on (x, y)
 proc pr::via {kind x y} {
