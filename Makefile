@@ -94,7 +94,7 @@ test: setup netlist layout
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory signoff
 
-# Every configuration runs, and the first one that fails fails the target
+# Every configuration runs, and any one that fails fails the target
 signoff: setup netlist layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	$(MAKE) --no-print-directory pending; exit $$status

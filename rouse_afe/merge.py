@@ -82,16 +82,15 @@ def merge_lines(lines):
             if params.get("nf", 1.0) != 1.0 or params.get("m", 1.0) != 1.0:
                 raise NetlistError(f"line {number}: {name} is not a single finger")
             key = (drain, gate, source, body, model, params["w"], params["l"])
-            if key in merged:
-                _, _, _, total, count = merged[key]
-                for item in SUMMED:
-                    total[item] += params.get(item, 0.0)
-                merged[key] = (*merged[key][:3], total, count + 1)
-            else:
-                total = {item: params.get(item, 0.0) for item in SUMMED}
+            if key not in merged:
+                total = {item: 0.0 for item in SUMMED}
                 total["w"], total["l"] = params["w"], params["l"]
-                merged[key] = (name, (drain, gate, source, body), model, total, 1)
+                merged[key] = [name, (drain, gate, source, body), model, total, 0]
                 order.append(key)
+            entry = merged[key]
+            for item in SUMMED:
+                entry[3][item] += params.get(item, 0.0)
+            entry[4] += 1
             continue
         out.append(line)
     if inside:
