@@ -8,7 +8,7 @@ vdd    vdd    0   {vdd}
 vbuf   vddbuf 0   {vdd}
 vcm    cm     0   0.5
 vin    vp     cm  dc 0 ac 1
-iref   ib     0   0.5u
+iref   vddbuf iref 100n
 
 * ------------------------------------------------------------------
 * Device under test
@@ -16,14 +16,17 @@ iref   ib     0   0.5u
 xdut   vdd 0 vp vn vout ib afe_ota
 
 * ------------------------------------------------------------------
-* Follower load
+* Next stage and bias
 * ------------------------------------------------------------------
-* A W 10 L 1 follower with its body on out stands in for afe_buf. It has
-* its own supply, so i(vdd) is the OTA's current alone.
-xbuf   vddbuf vout out out sky130_fd_pr__nfet_01v8 L=1 W=10 nf=1
-+      ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0
-isink  out    0   1u
+* afe_bias and afe_buf run from their own supply, so i(vdd) is the
+* OTA's current alone.
+xbias  vddbuf 0 iref ib ib_pr ib_buf afe_bias
+xbuf   vddbuf 0 vout out ib_buf afe_buf
+cwvout vout   0   10f
+cwout  out    0   20f
 cload  out    0   5p
+* unused element output, held at its reference diode level
+vprbias ib_pr  0   {vdd - 0.85}
 
 * ------------------------------------------------------------------
 * DC servo
