@@ -177,6 +177,17 @@ let vout_low_v    = v(vout)
 let sat_m6_low_mv = (abs(@m.xdut.xm6.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm6.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
 echo "vout_low_v = $&vout_low_v"
 echo "sat_m6_low_mv = $&sat_m6_low_mv"
+
+* Ends of the swing at out, the servo asking for more than the rails
+alter vshift dc = 1.5
+op
+let out_high_v = v(out)
+echo "out_high_v = $&out_high_v"
+
+alter vshift dc = -1.5
+op
+let out_low_v = v(out)
+echo "out_low_v = $&out_low_v"
 .endc
 
 .end

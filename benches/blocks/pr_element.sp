@@ -135,5 +135,46 @@ echo "boost_ratio_vcm = $&ratio_v"
 echo "boost_ratio_out = $&ratio_o"
 echo "boost_ratio = $&ratio"
 echo "boost_headroom_mv = $&headroom"
+
+* ------------------------------------------------------------------
+* Both elements for the model, settle low and high
+* ------------------------------------------------------------------
+* The feedback element runs from out to vn and the vcm-side element
+* from vcm to vp, each swept with the other at rest. The vcm-side pair
+* shares one gate line and body on vcm, so it saturates only when vp
+* rises, and its saturation is read 0.1 V above vcm.
+set settled = 0
+foreach level 0 $&v(vdd)
+  alter vset dc = $level
+  alter vout dc = 0.5
+  alter vp dc = 0.5
+  dc vout 0.499 0.501 0.001
+  let slope = deriv(i(vn))
+  let g_fb_ps = abs(slope[1]) * 1e12
+  set g_fb_ps = "$&g_fb_ps"
+  dc vout 0.25 0.75 0.25
+  let isat_fb_fa = (abs(i(vn)[0]) + abs(i(vn)[2])) / 2 * 1e15
+  set isat_fb_fa = "$&isat_fb_fa"
+  alter vout dc = 0.5
+  dc vp 0.499 0.501 0.001
+  let slope = deriv(i(vp))
+  let g_ref_ps = abs(slope[1]) * 1e12
+  set g_ref_ps = "$&g_ref_ps"
+  dc vp 0.5 0.6 0.1
+  let isat_ref_fa = abs(i(vp)[1]) * 1e15
+  set isat_ref_fa = "$&isat_ref_fa"
+  if $settled = 0
+    echo "g_fb_ps = $g_fb_ps"
+    echo "isat_fb_fa = $isat_fb_fa"
+    echo "g_ref_ps = $g_ref_ps"
+    echo "isat_ref_fa = $isat_ref_fa"
+  else
+    echo "g_fb_settle_ps = $g_fb_ps"
+    echo "isat_fb_settle_fa = $isat_fb_fa"
+    echo "g_ref_settle_ps = $g_ref_ps"
+    echo "isat_ref_settle_fa = $isat_ref_fa"
+  end
+  set settled = 1
+end
 .endc
 .end
