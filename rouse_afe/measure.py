@@ -353,7 +353,11 @@ def tian_loop_gain(tv, ti):
 
 
 def phase_margin(freq, loop_gain):
-    """Phase margin in degrees and unity-gain frequency of T, 1/(1+T)."""
+    """Lowest phase margin in degrees over every crossing of |T| = 1, and its frequency.
+
+    A resonance can take |T| through 1 several times, in either direction,
+    and the worst of those crossings sets the stability of 1/(1+T).
+    """
     freq, loop_gain = _by_frequency(freq, loop_gain)
     log_freq = np.log10(freq)
     level = level_db(loop_gain)
@@ -361,12 +365,13 @@ def phase_margin(freq, loop_gain):
 
     if level[0] <= 0:
         raise MeasurementError("|T| is below 1 at the lowest frequency")
-    under = np.flatnonzero(level <= 0)
-    if under.size == 0:
+    above = level > 0
+    index = np.flatnonzero(above[:-1] != above[1:])
+    if index.size == 0:
         raise MeasurementError("|T| does not cross 1 inside the sweep")
-    index = under[0]
-    fraction = level[index - 1] / (level[index - 1] - level[index])
-    log_unity = log_freq[index - 1] + fraction * (log_freq[index]
-                                                  - log_freq[index - 1])
-    phase_unity = phase[index - 1] + fraction * (phase[index] - phase[index - 1])
-    return float(180 + phase_unity), float(10 ** log_unity)
+
+    fraction = level[index] / (level[index] - level[index + 1])
+    log_unity = log_freq[index] + fraction * (log_freq[index + 1] - log_freq[index])
+    margin = 180 + phase[index] + fraction * (phase[index + 1] - phase[index])
+    worst = int(np.argmin(margin))
+    return float(margin[worst]), float(10 ** log_unity[worst])

@@ -30,15 +30,22 @@ def run_folder():
     return Path(os.environ.get("SIGNOFF_DIR") or ".")
 
 
+# ngspice notes the fallback as "Transient op started", then "Transient op
+# finished successfully" or "Transient op failed". Any case and spacing of
+# "transient op" or "transient operating point" is taken as the fallback.
+TRANSIENT_OP = re.compile(r"transient[\s_-]*op(erating[\s_-]*point)?\b", re.IGNORECASE)
+
+
 def check_operating_point():
     """Refuse a run whose failed operating point fell back to a transient one."""
     log = run_folder() / "run.log"
     if not log.is_file():
-        return
-    text = log.read_text(errors="replace").lower()
-    for sign in ("transient op", "transient operating point"):
-        if sign in text:
-            raise RawFileError(f"{log}: the operating point fell back to a transient one")
+        raise RawFileError(f"{log}: no run log, so the operating point cannot be checked")
+    text = log.read_text(errors="replace")
+    found = TRANSIENT_OP.search(text)
+    if found:
+        raise RawFileError(f"{log}: the operating point fell back to a transient one "
+                           f"('{found.group(0)}')")
 
 
 def load(file_name, *names):
@@ -80,10 +87,13 @@ def noise_groups(totals):
     devices = {name: value for name, value in totals.items() if not NOISE_PARTS.search(name)}
     powers = {group: 0.0 for group in NOISE_GROUPS}
     for name, value in devices.items():
-        for group, patterns in NOISE_GROUPS.items():
-            if any(re.search(pattern, name) for pattern in patterns):
-                powers[group] += value ** 2
-                break
+        groups = [group for group, patterns in NOISE_GROUPS.items()
+                  if any(re.search(pattern, name) for pattern in patterns)]
+        if len(groups) > 1:
+            raise measure.MeasurementError(f"noise total '{name}' falls in the groups "
+                                           f"{', '.join(groups)}")
+        if groups:
+            powers[groups[0]] += value ** 2
     for group, power in powers.items():
         if power == 0:
             raise measure.MeasurementError(f"no device of the {group} group in the noise totals")
@@ -96,7 +106,10 @@ def integrated_totals(file_name):
     for name in plot.vectors:
         bare = re.sub(r"^v\((.*)\)$", r"\1", name)
         if bare.startswith(("onoise_total.", "onoise_total_")):
-            totals[bare[len("onoise_total."):]] = float(np.real(plot.vector(name)[0]))
+            device = bare[len("onoise_total."):]
+            if device in totals:
+                raise measure.MeasurementError(f"{file_name}: two noise totals of '{device}'")
+            totals[device] = float(np.real(plot.vector(name)[0]))
     return float(np.real(plot.vector("onoise_total")[0])), totals
 
 
@@ -114,7 +127,12 @@ def bench_noise(options):
     # at both ends, so the groups are shares of the band's figure
     total, totals = integrated_totals("noise_total.raw")
     powers = noise_groups(totals)
-    rest = max(total ** 2 - sum(powers.values()), 0.0)
+
+    # the groups can only exceed the total by rounding
+    rest = total ** 2 - sum(powers.values())
+    if rest < -1e-6 * total ** 2:
+        raise measure.MeasurementError("the noise groups add up to more than the total")
+    rest = max(rest, 0.0)
     for group, power in [*powers.items(), ("rest", rest)]:
         figures.append((f"vn_{group}_uvrms", 1e6 * vn_out / gain * np.sqrt(power) / total))
     return figures

@@ -60,10 +60,41 @@ def simulate(tmp_path_factory):
                                     capture_output=True, text=True,
                                     timeout=120)
             assert result.returncode == 0, result.stdout + result.stderr
+            (folder / "run.log").write_text(result.stdout + result.stderr)
             folders[deck] = folder
         return folders[deck]
 
     return run
+
+
+# ngspice's output of a run whose operating point converged directly
+CLEAN_LOG = """
+Note: No compatibility mode selected!
+
+
+Circuit: synthetic record
+
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+
+Using SPARSE 1.3 as Direct Linear Solver
+
+Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+out                                        0.5
+
+No. of Data Rows : 1001
+Note: Simulation executed from .control section
+"""
+
+
+@pytest.fixture
+def run_dir(tmp_path):
+    """An empty run folder holding the log of a clean run."""
+    (tmp_path / "run.log").write_text(CLEAN_LOG)
+    return tmp_path
 
 
 # ------------------------------------------------------------------

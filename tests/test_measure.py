@@ -4,6 +4,7 @@
 
 import numpy as np
 import pytest
+from scipy.optimize import brentq
 
 from conftest import bandpass, exact_edges
 from rouse_afe import measure
@@ -132,6 +133,47 @@ def test_white_plus_flicker_noise():
     expected = np.sqrt(white ** 2 * 999.5 + constant ** 2 * np.log(2000.0))
     assert measure.integrated_noise(freq, density, 0.5, 1000.0) == pytest.approx(
         expected, rel=0.01)
+
+
+def power_law_area(f0, p0, slope, start, stop):
+    if slope == -1:
+        return p0 * f0 * np.log(stop / start)
+    return p0 * f0 ** -slope * (stop ** (slope + 1) - start ** (slope + 1)) / (slope + 1)
+
+
+@pytest.mark.parametrize("order", ["ascending", "descending"])
+def test_noise_band_ends_between_points(order):
+    # One point a decade, a different power law in every segment, and
+    # both band ends inside a segment, so that an end read at the next
+    # point or interpolated linearly misses by 1.5 % to 28 %.
+    freq = np.array([0.2, 2.0, 20.0, 200.0, 2000.0])
+    power = np.array([6e-13, 6e-14, 1e-15, 1e-15, 1e-17])
+    slopes = [-1.0, -np.log10(60.0), 0.0, -2.0]
+    limits = [(0.5, 2.0), (2.0, 20.0), (20.0, 200.0), (200.0, 1000.0)]
+    expected = np.sqrt(sum(power_law_area(freq[k], power[k], slopes[k], *limits[k])
+                           for k in range(4)))
+
+    density = np.sqrt(power)
+    if order == "descending":
+        freq, density = freq[::-1], density[::-1]
+    assert measure.integrated_noise(freq, density, 0.5, 1000.0) == pytest.approx(
+        expected, rel=1e-9)
+
+
+def test_noise_band_inside_one_segment():
+    freq = np.array([1.0, 100.0])
+    density = np.array([1e-6, 1e-8])
+    expected = 1e-6 * np.sqrt(1 / 2.0 - 1 / 50.0)
+    assert measure.integrated_noise(freq, density, 2.0, 50.0) == pytest.approx(
+        expected, rel=1e-9)
+
+
+def test_truncated_noise_record_raises():
+    freq = np.logspace(-1, 4, 51)
+    with pytest.raises(MeasurementError, match="lengths differ"):
+        measure.integrated_noise(freq, np.full(50, 1e-9))
+    with pytest.raises(MeasurementError, match="2 or more"):
+        measure.integrated_noise(freq[:1], np.full(1, 1e-9))
 
 
 def test_noise_band_outside_sweep_raises():
@@ -280,6 +322,17 @@ def test_settling_from_start():
     assert measure.settling_time(time, signal, 0.0, 0.1) == 0.0
 
 
+@pytest.mark.parametrize("kick", [0.3, -0.3])
+def test_settling_after_a_late_start(kick):
+    # a larger start-up error dies out before the kick at 40 ms
+    tau, start = 2e-3, 40e-3
+    time = np.linspace(0, 80e-3, 8001)
+    signal = 0.5 - 0.8 * np.exp(-time / 1e-3)
+    signal += np.where(time >= start, kick * np.exp(-(time - start) / tau), 0.0)
+    settled = measure.settling_time(time, signal, 0.5, 5e-3, start=start)
+    assert settled == pytest.approx(start + tau * np.log(0.3 / 5e-3), rel=1e-4)
+
+
 def test_never_settles_raises():
     time = np.linspace(0, 1e-3, 1001)
     signal = 0.9 - 0.9 * np.exp(-time / 1e-3)
@@ -370,6 +423,85 @@ def test_three_pole_negative_margin():
     assert expected < 0
     assert found == pytest.approx(unity, rel=0.01)
     assert margin == pytest.approx(expected, abs=0.5)
+
+
+def resonant_loop(freq):
+    # integrator crossing at 1 kHz, then a Q = 50 peak at 10 kHz above 1
+    x = freq / 10e3
+    return 1e3 / (1j * freq) / (1 - x ** 2 + 1j * x / 50)
+
+
+def resonant_phase(freq):
+    x = freq / 10e3
+    return -90 - np.degrees(np.arctan2(x / 50, 1 - x ** 2))
+
+
+def notched_loop(freq):
+    # integrator crossing at 30 kHz, with a notch at 2 kHz below 1
+    x = freq / 2e3
+    return 30e3 / (1j * freq) * (1 - x ** 2 + 1j * x / 20) / (1 - x ** 2 + 1j * x)
+
+
+def notched_phase(freq):
+    x = freq / 2e3
+    return -90 + np.degrees(np.arctan2(x / 20, 1 - x ** 2) - np.arctan2(x, 1 - x ** 2))
+
+
+def right_half_plane_loop(freq):
+    # two right-half-plane zeros lift |T| back through 1 near 100 kHz
+    return 100 / (1j * freq) * (1 - 1j * freq / 1e3) * (1 - 1j * freq / 10e3)
+
+
+def right_half_plane_phase(freq):
+    return -90 - np.degrees(np.arctan(freq / 1e3) + np.arctan(freq / 10e3))
+
+
+def unity_crossings(loop, phase):
+    """Margins and frequencies of every crossing of |T| = 1, found on a fine grid."""
+    fine = np.logspace(1, 6, 500001)
+    above = np.abs(loop(fine)) > 1
+    crossings = []
+    for index in np.flatnonzero(above[:-1] != above[1:]):
+        unity = brentq(lambda f: abs(loop(f)) - 1, fine[index], fine[index + 1], xtol=1e-9)
+        crossings.append((180 + phase(unity), unity))
+    return crossings
+
+
+@pytest.mark.parametrize("loop, phase, worst", [
+    (resonant_loop,         resonant_phase,         2),
+    (notched_loop,          notched_phase,          0),
+    (right_half_plane_loop, right_half_plane_phase, 1),
+])
+@pytest.mark.parametrize("order", ["ascending", "descending"])
+def test_worst_of_several_crossings(loop, phase, worst, order):
+    crossings = unity_crossings(loop, phase)
+    margins = [margin for margin, _ in crossings]
+    assert len(crossings) in (2, 3)
+    assert int(np.argmin(margins)) == worst
+    assert max(margins) - min(margins) > 40
+
+    freq = np.logspace(1, 6, 2001)
+    if order == "descending":
+        freq = freq[::-1]
+    margin, unity = measure.phase_margin(freq, loop(freq))
+    assert margin == pytest.approx(crossings[worst][0], abs=0.5)
+    assert unity == pytest.approx(crossings[worst][1], rel=1e-3)
+
+
+def test_resonant_loop_first_crossing_is_benign():
+    crossings = unity_crossings(resonant_loop, resonant_phase)
+    assert crossings[0][0] == pytest.approx(89.9, abs=0.05)
+    assert crossings[-1][0] == pytest.approx(-77.4, abs=0.05)
+
+
+def test_garbled_loop_raises():
+    freq = np.logspace(0, 6, 121)
+    loop_gain = 1e3 / (1j * freq)
+    loop_gain[60] = np.nan
+    with pytest.raises(MeasurementError, match="NaN"):
+        measure.phase_margin(freq, loop_gain)
+    with pytest.raises(MeasurementError, match="lengths differ"):
+        measure.phase_margin(freq, 1e3 / (1j * freq[:-1]))
 
 
 def test_tian_combination():

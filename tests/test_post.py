@@ -9,7 +9,8 @@ import pytest
 from scipy.integrate import quad
 from scipy.optimize import brentq
 
-from conftest import bandpass, exact_edges, figures, run_post, write_ascii_raw
+from conftest import CLEAN_LOG, bandpass, exact_edges, figures, run_post, write_ascii_raw
+from rouse_afe.raw import read_raw
 
 BOLTZMANN = 1.380649e-23
 KELVIN_27 = 300.15
@@ -34,59 +35,59 @@ def test_ac(simulate, deck, gain, f_high_pass, f_low_pass):
     assert printed["flp_hz"] == pytest.approx(high, rel=0.01)
 
 
-def test_ac_reads_ascii(simulate, tmp_path):
-    shutil.copy(simulate("bandpass_a.cir") / "ac_ascii.raw", tmp_path / "ac.raw")
-    printed = figures(run_post("ac", tmp_path))
+def test_ac_reads_ascii(simulate, run_dir):
+    shutil.copy(simulate("bandpass_a.cir") / "ac_ascii.raw", run_dir / "ac.raw")
+    printed = figures(run_post("ac", run_dir))
     low, high = exact_edges(100, 1.0, 200.0)
     assert printed["fhp_hz"] == pytest.approx(low, rel=0.01)
     assert printed["flp_hz"] == pytest.approx(high, rel=0.01)
 
 
-def test_ac_missing_file_fails(tmp_path):
-    result = run_post("ac", tmp_path)
+def test_ac_missing_file_fails(run_dir):
+    result = run_post("ac", run_dir)
     assert result.returncode != 0
     assert result.stdout == ""
     assert "ac.raw" in result.stderr
 
 
-def test_ac_truncated_file_fails(simulate, tmp_path):
+def test_ac_truncated_file_fails(simulate, run_dir):
     data = (simulate("bandpass_a.cir") / "ac.raw").read_bytes()
-    (tmp_path / "ac.raw").write_bytes(data[:len(data) - 100])
-    result = run_post("ac", tmp_path)
+    (run_dir / "ac.raw").write_bytes(data[:len(data) - 100])
+    result = run_post("ac", run_dir)
     assert result.returncode != 0
     assert result.stdout == ""
     assert "truncated" in result.stderr
 
 
-def test_ac_mid_band_outside_sweep_fails(tmp_path):
+def test_ac_mid_band_outside_sweep_fails(run_dir):
     freq = np.logspace(2, 5, 61)
-    write_ascii_raw(tmp_path / "ac.raw", "AC Analysis", {
+    write_ascii_raw(run_dir / "ac.raw", "AC Analysis", {
         "frequency": freq + 0j, "v(out)": bandpass(freq, 100, 1.0, 200.0),
         "v(ep)": np.full(freq.size, 0.5 + 0j), "v(en)": np.full(freq.size, -0.5 + 0j)})
-    result = run_post("ac", tmp_path)
+    result = run_post("ac", run_dir)
     assert result.returncode != 0
     assert result.stdout == ""
     assert "outside" in result.stderr
 
 
-def test_ac_zero_input_fails(tmp_path):
+def test_ac_zero_input_fails(run_dir):
     freq = np.logspace(-2, 5, 141)
     zero = np.zeros(freq.size, dtype=complex)
-    write_ascii_raw(tmp_path / "ac.raw", "AC Analysis", {
+    write_ascii_raw(run_dir / "ac.raw", "AC Analysis", {
         "frequency": freq + 0j, "v(out)": bandpass(freq, 100, 1.0, 200.0),
         "v(ep)": zero, "v(en)": zero})
-    result = run_post("ac", tmp_path)
+    result = run_post("ac", run_dir)
     assert result.returncode != 0
     assert result.stdout == ""
 
 
-def test_ac_nan_fails(simulate, tmp_path):
+def test_ac_nan_fails(simulate, run_dir):
     text = (simulate("bandpass_a.cir") / "ac_ascii.raw").read_text()
     head, tail = text.split(" 70\t", 1)
     lines = tail.split("\n")
     lines[1] = "\tnan,nan"
-    (tmp_path / "ac.raw").write_text(head + " 70\t" + "\n".join(lines))
-    result = run_post("ac", tmp_path)
+    (run_dir / "ac.raw").write_text(head + " 70\t" + "\n".join(lines))
+    result = run_post("ac", run_dir)
     assert result.returncode != 0
     assert "NaN" in result.stderr
 
@@ -108,9 +109,9 @@ def test_noise(simulate):
     assert printed["vn_in_uvrms"] == pytest.approx(1e6 * vn_in, rel=0.01)
 
 
-def test_noise_without_gain_fails(simulate, tmp_path):
-    shutil.copy(simulate("noise_bandpass.cir") / "noise.raw", tmp_path)
-    result = run_post("noise", tmp_path)
+def test_noise_without_gain_fails(simulate, run_dir):
+    shutil.copy(simulate("noise_bandpass.cir") / "noise.raw", run_dir)
+    result = run_post("noise", run_dir)
     assert result.returncode != 0
     assert result.stdout == ""
     assert "gain.raw" in result.stderr
@@ -159,12 +160,12 @@ def test_power(simulate):
     assert printed == {"power_uw": pytest.approx(180.0, rel=0.01)}
 
 
-def test_power_branch_spelling(tmp_path):
+def test_power_branch_spelling(run_dir):
     time = np.linspace(0, 1e-3, 101)
-    write_ascii_raw(tmp_path / "power.raw", "Transient Analysis", {
+    write_ascii_raw(run_dir / "power.raw", "Transient Analysis", {
         "time": time, "vdd": np.full(time.size, 1.8),
         "vsup#branch": np.where(time < 0.4e-3, -1e-3, -50e-6)})
-    printed = figures(run_post("power", tmp_path))
+    printed = figures(run_post("power", run_dir))
     assert printed == {"power_uw": pytest.approx(90.0, rel=1e-6)}
 
 
@@ -203,27 +204,27 @@ def test_startup(simulate):
     assert printed["vp_error_mv"] == pytest.approx(1.0, rel=1e-6)
 
 
-def test_startup_never_settles_fails(tmp_path):
+def test_startup_never_settles_fails(run_dir):
     time = np.linspace(0, 1e-3, 201)
     vcm = np.full(time.size, 0.9)
-    write_ascii_raw(tmp_path / "startup.raw", "Transient Analysis", {
+    write_ascii_raw(run_dir / "startup.raw", "Transient Analysis", {
         "time": time, "v(out)": 0.9 * time / 2e-3, "v(vcm)": vcm,
         "v(vp)": vcm, "v(vn)": vcm})
-    result = run_post("startup", tmp_path, "--tol", "5e-3")
+    result = run_post("startup", run_dir, "--tol", "5e-3")
     assert result.returncode != 0
     assert result.stdout == ""
     assert "never settles" in result.stderr
 
 
 @pytest.mark.parametrize("out_step, vp_step", [(0.2e-3, 0.6e-3), (0.6e-3, 0.2e-3)])
-def test_startup_waits_for_the_later_node(tmp_path, out_step, vp_step):
+def test_startup_waits_for_the_later_node(run_dir, out_step, vp_step):
     time = np.linspace(0, 1e-3, 1001)
     vcm = np.full(time.size, 0.5)
-    write_ascii_raw(tmp_path / "startup.raw", "Transient Analysis", {
+    write_ascii_raw(run_dir / "startup.raw", "Transient Analysis", {
         "time": time, "v(vcm)": vcm,
         "v(out)": np.where(time < out_step, 0.0, 0.5),
         "v(vp)": np.where(time < vp_step, 0.3, 0.5)})
-    printed = figures(run_post("startup", tmp_path, "--tol", "5e-3"))
+    printed = figures(run_post("startup", run_dir, "--tol", "5e-3"))
     assert printed["settle_s"] == pytest.approx(max(out_step, vp_step), abs=2e-6)
 
 
@@ -240,9 +241,11 @@ def test_startup_waits_for_the_later_node(tmp_path, out_step, vp_step):
     ("function", ["--freq", "10"]),
     ("loop",     []),
     ("startup",  []),
+    ("step",     ["--step", "0.1"]),
+    ("replica_loop", ["--node", "gv", "--event", "step", "1e-3", "5e-3"]),
 ])
-def test_empty_folder_fails(tmp_path, bench, options):
-    result = run_post(bench, tmp_path, *options)
+def test_empty_folder_fails(run_dir, bench, options):
+    result = run_post(bench, run_dir, *options)
     assert result.returncode == 1
     assert result.stdout == ""
     assert "no such raw file" in result.stderr
@@ -284,6 +287,78 @@ def test_noise_group_missing_fails():
         noise_groups(totals)
 
 
+def test_noise_group_split(simulate):
+    # input-referred densities in units of sqrt(4kT 10k), as the deck sets them
+    result = run_post("noise", simulate("noise_groups.cir"), "--groups")
+    printed = figures(result)
+    unit = np.sqrt(4 * BOLTZMANN * KELVIN_27 * 10e3 * (1000.0 - 0.5))
+    groups = {"pair": 5.0, "load": 2.0, "pseudo": 0.5, "electrodes": np.sqrt(2), "rest": 1.5}
+
+    assert list(printed) == ["vn_in_uvrms", "vn_out_uvrms",
+                             *[f"vn_{group}_uvrms" for group in groups]]
+    assert len(result.stdout.splitlines()) == len(printed)
+    assert printed["vn_in_uvrms"] == pytest.approx(1e6 * unit * np.sqrt(33.5), rel=1e-3)
+    assert printed["vn_out_uvrms"] == pytest.approx(1e8 * unit * np.sqrt(33.5), rel=1e-3)
+    for group, amplitude in groups.items():
+        assert printed[f"vn_{group}_uvrms"] == pytest.approx(1e6 * unit * amplitude, rel=1e-3)
+
+
+def noise_group_folder(simulate, folder, edit):
+    """The noise_groups.cir run with its integrated totals passed through `edit`."""
+    source = simulate("noise_groups.cir")
+    for name in ("noise.raw", "gain.raw"):
+        shutil.copy(source / name, folder)
+    plot = read_raw(source / "noise_total.raw")[0]
+    vectors = {name: np.real(values) for name, values in plot.vectors.items()}
+    write_ascii_raw(folder / "noise_total.raw", "Integrated Noise", edit(vectors))
+
+
+def test_noise_group_split_missing_group_fails(simulate, run_dir):
+    noise_group_folder(simulate, run_dir, lambda vectors: {
+        name: values for name, values in vectors.items() if ".xpr." not in name})
+    result = run_post("noise", run_dir, "--groups")
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "pseudo" in result.stderr
+
+
+def test_noise_group_split_device_twice_fails(simulate, run_dir):
+    def spell_twice(vectors):
+        vectors["v(onoise_total.rep)"] = vectors["v(onoise_total_rep)"]
+        return vectors
+
+    noise_group_folder(simulate, run_dir, spell_twice)
+    result = run_post("noise", run_dir, "--groups")
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "two noise totals of 'rep'" in result.stderr
+
+
+def test_noise_group_split_over_total_fails(simulate, run_dir):
+    def shrink_total(vectors):
+        vectors["v(onoise_total)"] = 0.9 * vectors["v(onoise_total)"]
+        return vectors
+
+    noise_group_folder(simulate, run_dir, shrink_total)
+    result = run_post("noise", run_dir, "--groups")
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "more than the total" in result.stderr
+
+
+def test_noise_group_matched_twice_fails():
+    from rouse_afe.measure import MeasurementError
+    from rouse_afe.post import noise_groups
+    totals = noise_totals(1e-6)
+    totals["m.xdut.xcore.xota.xm1.xpr.xmfa.msky130_fd_pr__nfet_01v8"] = 1e-6
+    with pytest.raises(MeasurementError, match="pair, pseudo"):
+        noise_groups(totals)
+
+
+# ------------------------------------------------------------------
+# Replica loop
+# ------------------------------------------------------------------
+
 def replica_loop_record(path, names):
     time = np.linspace(0, 10e-3, 10001)
     rising = np.where(time > 1e-3, 1 - np.exp(-(time - 1e-3) / 1e-4), 0.0)
@@ -299,9 +374,9 @@ REPLICA_EVENTS = ["--node", "gv", "--node", "go",
                   "--event", "step", "1e-3", "5e-3", "--event", "fall", "5e-3", "10e-3"]
 
 
-def test_replica_loop(tmp_path):
-    replica_loop_record(tmp_path, ["gv", "go"])
-    printed = figures(run_post("replica_loop", tmp_path, *REPLICA_EVENTS))
+def test_replica_loop(run_dir):
+    replica_loop_record(run_dir, ["gv", "go"])
+    printed = figures(run_post("replica_loop", run_dir, *REPLICA_EVENTS))
     assert list(printed) == [f"{kind}_{node}_{event}_{unit}"
                              for node in ("gv", "go") for event in ("step", "fall")
                              for kind, unit in (("overshoot", "pct"), ("settle", "us"))]
@@ -310,8 +385,137 @@ def test_replica_loop(tmp_path):
     assert printed["overshoot_gv_fall_pct"] == pytest.approx(0.0, abs=1e-6)
 
 
-def test_replica_loop_missing_line_fails(tmp_path):
-    replica_loop_record(tmp_path, ["gv"])
-    result = run_post("replica_loop", tmp_path, *REPLICA_EVENTS)
+def test_replica_loop_missing_line_fails(run_dir):
+    replica_loop_record(run_dir, ["gv"])
+    result = run_post("replica_loop", run_dir, *REPLICA_EVENTS)
     assert result.returncode != 0
     assert result.stdout == ""
+
+
+# ------------------------------------------------------------------
+# Recovery from an electrode step
+# ------------------------------------------------------------------
+
+def step_recovery(tolerance):
+    # RC of 5 ms behind a -0.3 V ramp of 1 us at 100 ms
+    tau, ramp, kick = 5e-3, 1e-6, 0.3
+    lag = kick * tau / ramp * (1 - np.exp(-ramp / tau))
+    return ramp + tau * np.log(lag / tolerance), lag
+
+
+@pytest.mark.parametrize("tolerance", [5e-3, 20e-3])
+def test_step(simulate, tolerance):
+    result = run_post("step", simulate("step_recovery.cir"),
+                      "--step", "0.1", "--tol", str(tolerance))
+    printed = figures(result)
+    recovery, lag = step_recovery(tolerance)
+    assert list(printed) == ["recovery_s", "out_peak_mv"]
+    assert printed["recovery_s"] == pytest.approx(recovery, rel=2e-3)
+    assert printed["out_peak_mv"] == pytest.approx(1e3 * lag, rel=1e-3)
+
+
+def step_record(path, step, kick, stop=0.5):
+    """A start-up error of 0.8 V that settles long before a kick at `step`."""
+    time = np.linspace(0, stop, 50001)
+    vcm = np.full(time.size, 0.5)
+    startup = -0.8 * np.exp(-time / 2e-3)
+    recovery = np.where(time >= step, kick * np.exp(-(time - step) / 10e-3), 0.0)
+    write_ascii_raw(path / "step.raw", "Transient Analysis", {
+        "time": time, "v(out)": vcm + startup + recovery, "v(vcm)": vcm})
+
+
+@pytest.mark.parametrize("kick", [0.2, -0.2])
+def test_step_after_start_up(run_dir, kick):
+    step_record(run_dir, 0.25, kick)
+    printed = figures(run_post("step", run_dir, "--step", "0.25", "--tol", "5e-3"))
+    assert printed["recovery_s"] == pytest.approx(10e-3 * np.log(40), rel=1e-3)
+    assert printed["out_peak_mv"] == pytest.approx(200.0, rel=1e-3)
+
+
+def test_step_after_record_fails(run_dir):
+    step_record(run_dir, 0.25, 0.2, stop=0.2)
+    result = run_post("step", run_dir, "--step", "0.25")
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def test_step_never_recovers_fails(run_dir):
+    step_record(run_dir, 0.48, 0.2)
+    result = run_post("step", run_dir, "--step", "0.48")
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "never settles" in result.stderr
+
+
+# ------------------------------------------------------------------
+# Operating point in the run log
+# ------------------------------------------------------------------
+
+FALLBACK_NOTES = [
+    "Note: Transient op started",
+    "Transient op started",
+    "Note: Transient op finished successfully",
+    "Error: Transient op failed, timestep too small",
+    "transient operating point",
+    "Starting transient operating point",
+    "Note: TRANSIENT OP STARTED",
+    "Note:  Transient   op  started",
+    "note: transient\top started",
+    "Starting Transient  Operating\tPoint",
+]
+
+
+@pytest.mark.parametrize("note", FALLBACK_NOTES)
+def test_fallback_note_fails(run_dir, note):
+    (run_dir / "run.log").write_text(CLEAN_LOG + note + "\n")
+    result = run_post("oplog", run_dir)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert "fell back to a transient" in result.stderr
+
+
+def test_clean_log_passes(run_dir):
+    # gmin stepping that converged, with optran turned off
+    (run_dir / "run.log").write_text(CLEAN_LOG + "Note: Starting dynamic gmin stepping\n"
+                                     "Note: Dynamic gmin stepping completed\n"
+                                     "Note: Optran is deselected.\n")
+    result = run_post("oplog", run_dir)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == ""
+
+
+def test_fallback_run_fails(simulate, run_dir):
+    folder = simulate("op_fallback.cir")
+    result = run_post("ac", folder)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert "fell back to a transient" in result.stderr
+
+    # the record itself is sound
+    shutil.copy(folder / "ac.raw", run_dir)
+    expected = 20 * np.log10(abs(bandpass(40.0, 100, 1.0, 200.0)))
+    assert figures(run_post("ac", run_dir))["gain_db"] == pytest.approx(expected, abs=0.01)
+
+
+@pytest.mark.parametrize("bench, options", [
+    ("ac",       []),
+    ("oplog",    []),
+    ("step",     ["--step", "0.1"]),
+])
+def test_missing_log_fails(simulate, tmp_path, bench, options):
+    for deck in ("bandpass_a.cir", "step_recovery.cir"):
+        for record in simulate(deck).glob("*.raw"):
+            shutil.copy(record, tmp_path)
+    result = run_post(bench, tmp_path, *options)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert "run.log" in result.stderr
+
+
+def test_unreadable_log_fails(run_dir):
+    (run_dir / "run.log").unlink()
+    (run_dir / "run.log").mkdir()
+    result = run_post("oplog", run_dir)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert "run.log" in result.stderr
