@@ -13,13 +13,14 @@ SIM        := signoff sim $(CONFIG)
 CELLS      := afe_ota afe_pr afe_caps afe_bias afe_buf
 CORE_CELLS := afe_ota afe_pr afe_caps
 NETLISTS   := $(patsubst %,build/netlist/%.spice,$(CELLS)) build/netlist/afe_core.spice
+MODEL      := build/model/afe_channel.osdi
 LAYOUTS    := $(wildcard layout/*.tcl)
 BENCHES    := ac noise thd psrr power function loop startup
 BLOCKS     := ota_open ota_noise pr_element replica_loop bias_out buf_load
 SHORT      := ota_open bias_out buf_load pr_element replica_loop
 CORNERS    := tt ss_cold ss_hot ff_cold ff_hot
 
-.PHONY: all setup netlist layout results test signoff pending blocks op gmin \
+.PHONY: all setup netlist layout model results test signoff pending blocks op gmin \
         abstol noise-blocks step startup-low crossings margin mismatch-hot \
         plots clean
 
@@ -33,7 +34,7 @@ setup: build/.setup
 
 build/.setup: requirements.txt
 	@mkdir -p $(@D)
-	@for tool in ngspice xschem magic signoff; do \
+	@for tool in ngspice xschem magic openvaf signoff; do \
 	    command -v $$tool > /dev/null || { echo "$$tool is not on PATH"; exit 1; }; \
 	done
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -62,6 +63,16 @@ build/netlist/afe_core.spice: $(patsubst %,build/netlist/%.spice,$(CORE_CELLS)) 
 	  grep -v -e '^\.include' -e '^xwires' spice/afe_core.spice; } > $@
 
 # ------------------------------------------------------------------
+# Behavioural model
+# ------------------------------------------------------------------
+
+model: $(MODEL)
+
+$(MODEL): model/afe_channel.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@ > $(@D)/openvaf.log 2>&1 || { cat $(@D)/openvaf.log; exit 1; }
+
+# ------------------------------------------------------------------
 # Layout of the core
 # ------------------------------------------------------------------
 
@@ -83,19 +94,19 @@ build/merged/afe_core.spice: build/gds/afe_core.gds rouse_afe/merge.py
 # Main job: every channel bench at tt
 # ------------------------------------------------------------------
 
-results: setup netlist layout
+results: setup netlist layout model
 	@for bench in $(BENCHES); do $(SIM) $$bench --corner tt --samples 0 | head -1; done
 
 # ------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------
 
-test: setup netlist layout
+test: setup netlist layout model
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory signoff
 
 # Every configuration runs, and any one that fails fails the target
-signoff: setup netlist layout
+signoff: setup netlist layout model
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	$(MAKE) --no-print-directory pending; exit $$status
 

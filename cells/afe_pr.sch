@@ -17,7 +17,7 @@ C {iopin.sym} 40 -680 0 0 {name=p7 lab=out}
 C {iopin.sym} 40 -650 0 0 {name=p8 lab=ib}
 T {------------------------------------------------------------------
 Replica current from ib (20 nA)} 400 -940 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 460 -760 0 0 {name=MREF L=4 W=100.8 nf=120 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 460 -760 0 0 {name=MREF L=4 W=0.84 nf=1 mult=120 ad='W*0.145' as='W*0.145' pd='W+0.29' ps='W+0.29' model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 -790 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 440 -760 0 0 {name=l2 lab=ib}
 C {lab_pin.sym} 480 -730 0 1 {name=l3 lab=ib}
@@ -51,7 +51,7 @@ C {lab_pin.sym} 1080 -700 0 1 {name=l20 lab=vdd}
 T {same for the out-side replica} 1100 -760 0 0 0.2 0.2 {}
 T {------------------------------------------------------------------
 Follower sinks} 1300 -940 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1360 -800 0 0 {name=MSKR L=4 W=20.16 nf=24 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1360 -800 0 0 {name=MSKR L=4 W=0.84 nf=1 mult=24 ad='W*0.145' as='W*0.145' pd='W+0.29' ps='W+0.29' model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1380 -830 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} 1340 -800 0 0 {name=l22 lab=ib}
 C {lab_pin.sym} 1380 -770 0 1 {name=l23 lab=sink_gate}
@@ -65,12 +65,12 @@ C {lab_pin.sym} 1380 -700 0 1 {name=l28 lab=vss}
 T {diode, the same device as each sink} 1400 -650 0 0 0.2 0.2 {}
 T {------------------------------------------------------------------
 Settle boost} 1800 -940 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1860 -800 0 0 {name=MBV L=4 W=504 nf=600 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1860 -800 0 0 {name=MBV L=4 W=0.84 nf=1 mult=600 ad='W*0.145' as='W*0.145' pd='W+0.29' ps='W+0.29' model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1880 -830 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} 1840 -800 0 0 {name=l30 lab=boost_gate}
 C {lab_pin.sym} 1880 -770 0 1 {name=l31 lab=dv}
 C {lab_pin.sym} 1880 -800 0 1 {name=l32 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2160 -800 0 0 {name=MBO L=4 W=504 nf=600 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2160 -800 0 0 {name=MBO L=4 W=0.84 nf=1 mult=600 ad='W*0.145' as='W*0.145' pd='W+0.29' ps='W+0.29' model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2180 -830 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 2140 -800 0 0 {name=l34 lab=boost_gate}
 C {lab_pin.sym} 2180 -770 0 1 {name=l35 lab=do}
@@ -114,7 +114,7 @@ C {lab_pin.sym} 2580 -750 0 1 {name=l54 lab=settle_b}
 T {minimum inverter for settle_b} 2600 -860 0 0 0.2 0.2 {}
 T {------------------------------------------------------------------
 vcm-side replica loop} 400 -520 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -280 0 0 {name=MRV[95:0] L=3 W=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -280 0 0 {name=MRV[95:0] L=3 W=0.5 nf=1 mult=2 ad='W*0.145' as='W*0.145' pd='W+0.29' ps='W+0.29' model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 -250 0 1 {name=l55 lab=vcm}
 C {lab_pin.sym} 520 -280 0 1 {name=l56 lab=vcm}
 C {sky130_fd_pr/nfet_01v8.sym} 700 -380 0 0 {name=MSFV L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -166,7 +166,7 @@ T {0.24 pF on the drain node, so the loop's
 unity gain sits well below the gate-line pole} 1040 -230 0 0 0.2 0.2 {}
 T {------------------------------------------------------------------
 out-side replica loop} 1400 -520 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 -280 0 0 {name=MRO[95:0] L=3 W=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -280 0 0 {name=MRO[95:0] L=3 W=0.5 nf=1 mult=2 ad='W*0.145' as='W*0.145' pd='W+0.29' ps='W+0.29' model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -250 0 1 {name=l74 lab=out}
 C {lab_pin.sym} 1520 -280 0 1 {name=l75 lab=out}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 -380 0 0 {name=MSFO L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}

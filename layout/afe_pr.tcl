@@ -81,15 +81,20 @@ proc pr::place {generator name x y args} {
 # strips' nets from left to right and one gate net. Nets are named
 # here, never taken from the netlist, so LVS compares two views.
 
+# The schematic gives a device as nf fingers of W / nf, repeated mult times
 proc pr::size {name} {
     variable devices
     set entry [dict get $devices $name]
-    set nf [expr {int([device_param $devices $name nf])}]
+    set nf   [expr {int([device_param $devices $name nf])}]
+    set mult 1
+    if {[dict exists [dict get $entry params] mult]} {
+        set mult [expr {int([device_param $devices $name mult])}]
+    }
     return [dict create \
         model  [string map {sky130_fd_pr__ {}} [dict get $entry model]] \
         finger [expr {[device_param $devices $name w] / $nf}] \
         length [device_param $devices $name l] \
-        nf     $nf]
+        nf     [expr {$nf * $mult}]]
 }
 
 proc pr::piece {label model finger length strips gate} {
