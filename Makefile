@@ -21,7 +21,7 @@ CORNERS    := tt ss_cold ss_hot ff_cold ff_hot
 
 .PHONY: all setup netlist layout results test signoff pending blocks op gmin \
         abstol noise-blocks step startup-low crossings margin mismatch-hot \
-        plots clean
+        integrator plots clean
 
 all: results
 
@@ -186,6 +186,23 @@ abstol: setup netlist layout build/study/abstol.toml
 	    $(SIM) $$bench --corner tt --samples 0 | head -1; \
 	    signoff sim build/study/abstol.toml $$bench --corner tt --samples 0 | head -1; \
 	done
+
+# Rejection over 30 fixed-seed samples, and the input impedance
+integrator: setup netlist layout
+	@mkdir -p build/study
+	$(SIM) cmrr --corner tt --samples 30 --out build/study/cmrr | head -1
+	@status=0; for figure in cmrr_50hz_db cmrr_60hz_db gain_cm_50hz_db gain_cm_60hz_db; do \
+	    cat build/study/cmrr/spec/cmrr/tt_sample_*/run.log \
+	    | awk -v name=$$figure '$$1 == name { print $$3 }' | sort -g \
+	    | awk -v name=$$figure '{ value[NR] = $$1 } \
+	        END { if (NR != 30) { print name ": " NR " of 30 samples"; exit 1 } \
+	              printf "%-16s min %7.2f   median %7.2f   max %7.2f\n", \
+	                     name, value[1], (value[15] + value[16]) / 2, value[30] }' || status=1; \
+	done > build/study/cmrr.txt; cat build/study/cmrr.txt; exit $$status
+	@for corner in tt ss_cold ff_hot; do \
+	    $(SIM) zin --corner $$corner --out build/study/zin_$$corner | head -1; \
+	done | tee build/study/zin.txt
+	@test $$(grep -c 'zin_diff_mohm=' build/study/zin.txt) -eq 3 || { echo "a zin run failed"; exit 1; }
 
 # Datasheet curves from the folders of the last signoff run
 plots: setup layout

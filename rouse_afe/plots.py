@@ -2,6 +2,7 @@
 # plots.py -- datasheet curves from a finished sign-off run
 # ------------------------------------------------------------------
 
+import re
 import sys
 from pathlib import Path
 
@@ -10,10 +11,14 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
+from rouse_afe import measure
 from rouse_afe.raw import plot_holding
 
-CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
-STYLE   = {"figsize": (6.0, 3.6), "dpi": 110}
+CORNERS    = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+STYLE      = {"figsize": (6.0, 3.6), "dpi": 110}
+THD_FREQ   = 10.0                     # Hz, as the thd bench's post step
+THD_CYCLES = 4
+HARMONICS  = 10
 
 
 def vectors(path, *names):
@@ -21,9 +26,22 @@ def vectors(path, *names):
     return [plot.vector(name) for name in names]
 
 
-def note(axes, text):
-    axes.text(0.99, 0.02, text, transform=axes.transAxes, ha="right", va="bottom",
-              fontsize=7, color="0.4")
+def core_netlist(*folders):
+    """Which afe_core the runs in `folders` simulated, from their cell files."""
+    kinds = set()
+    for folder in folders:
+        text = (folder / "cells.spice").read_text(errors="replace")
+        extracted = re.search(r"^\* afe_core, extracted", text, re.MULTILINE)
+        kinds.add("extracted core" if extracted else "schematic core")
+    return " and ".join(sorted(kinds))
+
+
+def finish(figure, target, run, text):
+    figure.text(0.99, 0.01, f"{text}, run {run}", ha="right", va="bottom",
+                fontsize=7, color="0.4")
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    figure.savefig(target)
+    plt.close(figure)
 
 
 # ------------------------------------------------------------------
@@ -31,37 +49,60 @@ def note(axes, text):
 # ------------------------------------------------------------------
 
 def gain_curves(run, target):
-    figure, axes = plt.subplots(**STYLE)
-    for corner in CORNERS:
-        freq, out, ep, en = vectors(run / "ac" / corner / "ac.raw",
-                                    "frequency", "v(out)", "v(ep)", "v(en)")
-        axes.semilogx(np.real(freq), 20 * np.log10(np.abs(out / (ep - en))), label=corner)
-    axes.set(xlabel="Frequency (Hz)", ylabel="Gain (dB)", ylim=(0, 45))
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=7, loc="lower center")
-    note(axes, "extracted core, ac bench, every corner")
-    figure.tight_layout()
-    figure.savefig(target)
+    figure, (gain_axes, phase_axes) = plt.subplots(2, 1, sharex=True, **STYLE)
+    folders = [run / "ac" / corner for corner in CORNERS]
+    for corner, folder in zip(CORNERS, folders):
+        freq, out, ep, en = vectors(folder / "ac.raw", "frequency", "v(out)", "v(ep)", "v(en)")
+        freq = np.real(freq)
+        response = out / (ep - en)
+        gain_axes.semilogx(freq, measure.level_db(response), label=corner)
+        phase_axes.semilogx(freq, np.degrees(np.unwrap(np.angle(response))))
+
+    gain_axes.set(ylabel="Gain (dB)", ylim=(0, 45))
+    gain_axes.legend(fontsize=7, loc="lower center", ncol=5)
+    phase_axes.set(xlabel="Frequency (Hz)", ylabel="Phase (deg)", yticks=[-270, -180, -90, 0, 90])
+    for axes in (gain_axes, phase_axes):
+        axes.grid(True, which="both", alpha=0.3)
+    finish(figure, target, run, f"{core_netlist(*folders)}, ac bench, every corner")
 
 
 def noise_curve(run, target):
     figure, axes = plt.subplots(**STYLE)
-    freq, density = vectors(run / "noise" / "tt" / "noise.raw", "frequency", "onoise_spectrum")
-    freq_ac, out, ep, en = vectors(run / "noise" / "tt" / "gain.raw",
-                                   "frequency", "v(out)", "v(ep)", "v(en)")
+    folder = run / "noise" / "tt"
+    freq, density = vectors(folder / "noise.raw", "frequency", "onoise_spectrum")
+    freq_ac, out, ep, en = vectors(folder / "gain.raw", "frequency", "v(out)", "v(ep)", "v(en)")
     gain = np.interp(40.0, np.real(freq_ac), np.abs(out / (ep - en)))
     axes.loglog(np.real(freq), 1e9 * np.real(density) / gain)
     axes.set(xlabel="Frequency (Hz)", ylabel="Input noise (nV/rtHz)")
     axes.grid(True, which="both", alpha=0.3)
-    note(axes, "extracted core, noise bench, tt, output density over the 40 Hz gain")
-    figure.tight_layout()
-    figure.savefig(target)
+    finish(figure, target, run,
+           f"{core_netlist(folder)}, noise bench, tt, output density over the 40 Hz gain")
+
+
+def thd_spectrum(run, target):
+    folder = run / "thd" / "tt"
+    time, out = vectors(folder / "thd.raw", "time", "v(out)")
+    _, _, phasors = measure.harmonic_ramp_fit(time, out, THD_FREQ, THD_CYCLES, HARMONICS)
+    level = measure.level_db(phasors / phasors[0])
+    order = np.arange(1, HARMONICS + 1)
+    floor = 20 * np.floor(level.min() / 20 - 0.5)
+
+    figure, axes = plt.subplots(**STYLE)
+    axes.vlines(THD_FREQ, floor, 0, linewidth=4, color="0.6")
+    axes.vlines(THD_FREQ * order[1:], floor, level[1:], linewidth=4)
+    axes.set(xlabel="Frequency (Hz)", ylabel="Level (dBc)", ylim=(floor, 10),
+             xticks=THD_FREQ * order)
+    axes.grid(True, axis="y", alpha=0.3)
+    axes.text(0.99, 0.97, f"THD {measure.thd_of(phasors):.3f} %", transform=axes.transAxes,
+              ha="right", va="top", fontsize=8)
+    finish(figure, target, run,
+           f"{core_netlist(folder)}, thd bench, tt, 5 mVpp at 10 Hz, last {THD_CYCLES} cycles")
 
 
 def startup_curve(run, target):
     figure, axes = plt.subplots(**STYLE)
-    time, out, vcm, vp = vectors(run / "startup" / "ss_cold" / "startup.raw",
-                                 "time", "v(out)", "v(vcm)", "v(vp)")
+    folder = run / "startup" / "ss_cold"
+    time, out, vcm, vp = vectors(folder / "startup.raw", "time", "v(out)", "v(vcm)", "v(vp)")
     shown = time > 0
     axes.semilogx(time[shown], out[shown], label="out")
     axes.semilogx(time[shown], vp[shown], label="vp")
@@ -70,9 +111,8 @@ def startup_curve(run, target):
     axes.set(xlabel="Time (s)", ylabel="Voltage (V)", xlim=(1e-5, time[-1]))
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=7, loc="upper left")
-    note(axes, "extracted core, startup bench, ss_cold, settle falls at 0.5 s")
-    figure.tight_layout()
-    figure.savefig(target)
+    finish(figure, target, run,
+           f"{core_netlist(folder)}, startup bench, ss_cold, settle falls at 0.5 s")
 
 
 def main(argv=None):
@@ -82,6 +122,7 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
     gain_curves(run, folder / "gain.png")
     noise_curve(run, folder / "noise.png")
+    thd_spectrum(run, folder / "thd.png")
     startup_curve(run, folder / "startup.png")
     return 0
 
