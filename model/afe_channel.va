@@ -85,12 +85,15 @@ module afe_channel(vdd, vss, inp, inn, vcm, settle, out);
         I(vp, vss)  <+ c_node * ddt(V(vp, vss));
         I(vn, vss)  <+ c_node * ddt(V(vn, vss));
 
-        // Feedback element, two halves in series. The half on the side that
-        // its gate follows passes at most i_sat, and the other grows
-        // exponentially, so the pair saturates both ways with g = i_sat / 2u.
+        // Feedback element, two halves in series, each referred to the node
+        // that its gate line and body follow: out for the out half, vcm for
+        // the vn half. A half passes at most i_sat toward its own side and
+        // grows exponentially the other way, so the pair saturates both ways,
+        // with g = i_sat / 2u at rest. The vn half's current falls as vn
+        // rises above vcm.
         u_fb = i_fb_now / (2 * g_fb_now);
         I(out, mid_fb) <+ i_fb_now * (limexp(V(out, mid_fb) / u_fb) - 1);
-        I(mid_fb, vn)  <+ i_fb_now * (1 - limexp(-V(mid_fb, vn) / u_fb));
+        I(mid_fb, vn)  <+ i_fb_now * (limexp(V(vcm, vn) / u_fb) - limexp(V(vcm, mid_fb) / u_fb));
 
         // The vcm-side halves share one gate line and body on vcm, so they
         // act as one channel that saturates only while vp is above vcm.

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rouse_afe import measure
+from rouse_afe import ecg, measure
 from rouse_afe.merge import NetlistError, spice_number
 from rouse_afe.raw import plot_holding
 
@@ -31,7 +31,7 @@ BLOCKS = {
                    "g_fb_settle_ps", "isat_fb_settle_fa",
                    "g_ref_settle_ps", "isat_ref_settle_fa"),
     "caps":       ("c_in_pf", "c_f_pf", "c_vn_pf"),
-    "ota_open":   ("dc_gain_db", "gbw_hz", "out_high_v", "out_low_v"),
+    "ota_open":   ("dc_gain_db", "gbw_hz", "out_high_v", "out_low_v", "c_vp_step_pf"),
     "ota_noise":  ("vn_1hz_nvrt", "vn_1khz_nvrt"),
     "buf_load":   ("gain", "bw_hz"),
 }
@@ -180,7 +180,7 @@ def parameters(blocks, schematic, extracted):
     c_in = units_ext["inn"] * unit + parasitics.get("inn", 0.0)
     c_f = units_ext["out"] * unit + parasitics.get("out", 0.0)
     c_node = (sum(value for far, value in parasitics.items() if far not in ("inn", "out"))
-              + max(1e-12 * caps["c_vn_pf"], 0.0))
+              + max(1e-12 * caps["c_vn_pf"], 0.0) + 1e-12 * ota["c_vp_step_pf"])
 
     white, flicker = white_and_flicker(1.0, 1e-9 * noise["vn_1hz_nvrt"],
                                        1e3, 1e-9 * noise["vn_1khz_nvrt"])
@@ -263,11 +263,11 @@ def hp_error_pct(model, circuit):
 # ------------------------------------------------------------------
 
 def deck_body(path):
-    """A deck's lines after its title, without its own includes."""
+    """A deck's lines after its title, without its includes of the netlists."""
     lines = Path(path).read_text().splitlines()
     if not lines:
         raise ModelError(f"{path} is empty")
-    return [line for line in lines[1:] if not line.lower().startswith(".include")]
+    return [line for line in lines[1:] if not line.lower().startswith(".include spice/")]
 
 
 def channel_definition():
@@ -311,6 +311,7 @@ class Corner:
 
     def __init__(self):
         try:
+            self.name = os.environ["SIGNOFF_CORNER"]
             self.folder = Path(os.environ["SIGNOFF_DIR"])
             self.header = Path(os.environ["SIGNOFF_HEADER"])
             self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
@@ -381,7 +382,107 @@ def bench_model(options):
             *printed_parameters(values)]
 
 
-BENCHES = {"model": bench_model}
+# The record's runs: electrode offset from the start or as a step at
+# STEP_AT, and settle raised for SETTLE_FOR at the step or held low
+STEP_AT    = 1.0                                 # s
+SETTLE_FOR = 0.5                                 # s
+EDGE       = 1e-4                                # s, settle and offset edges
+SLICE      = (0.5, 1.5)                          # s, the extracted channel's part
+SLICE_CORNER = "tt"
+RUNS = {
+    "start":  {"offset_at": None,    "settle": False},
+    "settle": {"offset_at": STEP_AT, "settle": True},
+    "low":    {"offset_at": STEP_AT, "settle": False},
+}
+
+
+def settle_source(vdd, start=None):
+    if start is None:
+        return "vset    settle  0       0\n"
+    points = [(0, 0), (start, 0), (start + EDGE, vdd), (start + SETTLE_FOR, vdd),
+              (start + SETTLE_FOR + EDGE, 0)]
+    return "vset    settle  0       pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")\n"
+
+
+def record_run(corner, name, body, includes, record, offset_at, settle_at, start=0.0, stop=None):
+    """One transient of the record in its own folder; the raw file."""
+    folder = corner.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    time, signal, beats = record
+    stop = time[-1] if stop is None else stop
+    ecg.write_sources(folder / "electrodes.inc", time, signal, beats, offset_at=offset_at,
+                      edge=EDGE, start=start, stop=stop)
+    (folder / "settle.inc").write_text(settle_source(corner.vdd, settle_at))
+    (folder / "record.inc").write_text(f".tran 0.1m {stop - start:.6g} 0 0.5m\n")
+    if includes is None:
+        deck = corner.model_deck(name, body)
+    else:
+        deck = write_deck(folder, f"{name} on the channel", includes, body)
+    simulate(deck, minutes=40)
+    return deck.with_name("ecg.raw"), folder / "beats.csv"
+
+
+def record_figures(name, raw, beats_file, values, reference=None, step_at=None):
+    """R-wave gain, baseline return and time at the swing's ends of one run.
+
+    The baseline has returned once out stays within 5 mV of the same record
+    without the step (reference, a raw file), so the waves cancel and every
+    sample counts.
+    """
+    time, out, ep, en = ecg.vectors(raw, "time", "v(out)", "v(ep)", "v(en)")
+    beats = ecg.read_beats(beats_file)
+    low, high = values["out_low"], values["out_high"]
+    figures = [(f"{name}_r_gain_db", ecg.r_wave_gain_db(time, out, ep, en, beats, low, high))]
+    if reference is not None:
+        time_reference, out_reference = ecg.vectors(reference, "time", "v(out)")
+        difference = np.real(out) - np.interp(np.real(time), np.real(time_reference),
+                                               np.real(out_reference))
+        try:
+            settled = measure.settling_time(np.real(time), difference, np.zeros_like(difference),
+                                            ecg.BASELINE_BAND, start=step_at)
+            figures.append((f"{name}_return_s", settled - step_at))
+        except measure.MeasurementError as error:
+            if "never settles" not in str(error):
+                raise
+            print(f"{name}: the baseline is not back within 5 mV by the end of the record")
+    figures.append((f"{name}_near_end_s", ecg.longest_near_swing_end_s(time, out, low, high)))
+    return figures
+
+
+def bench_ecg(options):
+    corner = Corner()
+    values = corner.parameters()
+    record = ecg.synthetic_ecg()
+    body = deck_body(ROOT / "benches" / "model" / "ecg.sp")
+
+    figures, reference = [], None
+    for name, run in RUNS.items():
+        settle_at = run["offset_at"] if run["settle"] else None
+        raw, beats = record_run(corner, f"ecg_{name}", body, None, record,
+                                run["offset_at"], settle_at)
+        if run["offset_at"] is None:
+            reference = raw
+            figures += record_figures(name, raw, beats, values)
+        else:
+            figures += record_figures(name, raw, beats, values, reference, run["offset_at"])
+
+    # Around the step, settle raised, the extracted channel beside the model
+    if corner.name == SLICE_CORNER:
+        start, stop = SLICE
+        model_raw, _ = record_run(corner, "slice_model", body, None, record, STEP_AT,
+                                  STEP_AT - start, start, stop)
+        channel_raw, _ = record_run(corner, "slice_channel",
+                                    channel_definition() + deck_body(ROOT / "benches" / "ecg.sp"),
+                                    [corner.header, corner.netlist], record, STEP_AT,
+                                    STEP_AT - start, start, stop)
+        time_model, out_model = ecg.vectors(model_raw, "time", "v(out)")
+        time_channel, out_channel = ecg.vectors(channel_raw, "time", "v(out)")
+        largest, rms = ecg.compare_records(time_model, out_model, time_channel, out_channel)
+        figures += [("slice_max_diff_mv", 1e3 * largest), ("slice_rms_diff_mv", 1e3 * rms)]
+    return figures
+
+
+BENCHES = {"model": bench_model, "ecg": bench_ecg}
 
 
 # ------------------------------------------------------------------

@@ -7,7 +7,7 @@
 vdd    vdd    0   {vdd}
 vbuf   vddbuf 0   {vdd}
 vcm    cm     0   0.5
-vin    vp     cm  dc 0 ac 1
+vin    vp     cm  dc 0 ac 1 pulse(0 0 1u 1u 1u 1 2)
 iref   vddbuf iref 100n
 
 * ------------------------------------------------------------------
@@ -150,6 +150,7 @@ while k < count
   end
   let k = k + 1
 end
+* input capacitance at vp, vn held by the servo, at the 100 Hz point
 echo "dc_gain_db = $&dc_gain_db"
 echo "gbw_hz = $&gbw_hz"
 echo "f_unity_hz = $&f_unity_hz"
@@ -188,6 +189,16 @@ alter vshift dc = -1.5
 op
 let out_low_v = v(out)
 echo "out_low_v = $&out_low_v"
+
+* Charge into vp for a 40 mV step with vn held, which rails the output
+* as an electrode step does. The small-signal figure would carry the
+* first stage's Miller capacitance, which a railed stage lacks.
+alter vshift dc = 0
+alter @vin[pulse] = [ 0 40m 1u 1u 1u 1 2 ]
+tran 10n 40u
+let charge = integ(-i(vin))
+let c_vp_step_pf = charge[length(charge) - 1] / 40m * 1e12
+echo "c_vp_step_pf = $&c_vp_step_pf"
 .endc
 
 .end
