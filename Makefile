@@ -21,7 +21,7 @@ SHORT      := ota_open bias_out buf_load pr_element replica_loop
 CORNERS    := tt ss_cold ss_hot ff_cold ff_hot
 
 .PHONY: all setup netlist layout model results test signoff pending blocks op gmin \
-        abstol noise-blocks step startup-low crossings margin mismatch-hot \
+        abstol noise-blocks step startup-low crossings margin mismatch-hot ecg \
         integrator plots clean
 
 all: results
@@ -187,6 +187,17 @@ mismatch-hot: setup netlist layout
 	    grep -v '^row' build/study/mismatch_$$corner.txt | head -40; \
 	done
 
+# The 10 s ECG record on the model at three corners, and its slice
+# around the step on the extracted channel at tt
+ecg: setup netlist layout model
+	@mkdir -p build/study
+	@status=0; for corner in tt ss_cold ff_hot; do \
+	    $(SIM) ecg --corner $$corner --out build/study/ecg_$$corner > build/study/ecg_$$corner.txt 2>&1; \
+	    head -1 build/study/ecg_$$corner.txt | tr ',' '\n'; \
+	    grep -v ' = ' build/study/ecg_$$corner/spec/ecg/$$corner/command.log || true; \
+	    grep -q 'r_gain_db=' build/study/ecg_$$corner.txt || status=1; \
+	done; exit $$status
+
 # The ac and thd benches with abstol a decade under its 1 pA default
 build/study/abstol.toml: $(CONFIG)
 	@mkdir -p $(@D)
@@ -215,9 +226,9 @@ integrator: setup netlist layout
 	done | tee build/study/zin.txt
 	@test $$(grep -c 'zin_diff_mohm=' build/study/zin.txt) -eq 3 || { echo "a zin run failed"; exit 1; }
 
-# Datasheet curves from the folders of the last signoff run
+# Datasheet curves from the folders of the last signoff run and of make ecg
 plots: setup layout
-	$(PYTHON) -m rouse_afe.plots build/signoff/channel/spec doc/img
+	$(PYTHON) -m rouse_afe.plots build/signoff/channel/spec doc/img build/study/ecg_tt/spec/ecg/tt
 	$(PYTHON_EXE) layout/plot_layout.py build/gds/afe_core.gds doc/img/layout.png
 
 clean:

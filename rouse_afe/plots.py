@@ -115,6 +115,29 @@ def startup_curve(run, target):
            f"{core_netlist(folder)}, startup bench, ss_cold, settle falls at 0.5 s")
 
 
+def ecg_record(run, target):
+    """The record at tt on the model, and the slice beside the channel."""
+    figure, (record_axes, slice_axes) = plt.subplots(2, 1, figsize=(6.0, 4.8), dpi=110)
+    time, ep, en = vectors(run / "ecg_start" / "ecg.raw", "time", "v(ep)", "v(en)")
+    record_axes.plot(np.real(time), 0.5 + 100 * np.real(ep - en - 0.05), color="0.6",
+                     linewidth=0.6, label="input x 100")
+    for name, label in (("ecg_settle", "step, settle raised"), ("ecg_low", "step, settle low")):
+        time, out = vectors(run / name / "ecg.raw", "time", "v(out)")
+        record_axes.plot(np.real(time), np.real(out), linewidth=0.7, label=label)
+    record_axes.set(xlabel="Time (s)", ylabel="out (V)", xlim=(0, 10))
+    record_axes.legend(fontsize=7, loc="center right")
+
+    for name, label in (("slice_model", "model"), ("slice_channel", "extracted channel")):
+        time, out = vectors(run / name / "ecg.raw", "time", "v(out)")
+        slice_axes.plot(0.5 + np.real(time), np.real(out), linewidth=0.8, label=label)
+    slice_axes.set(xlabel="Time in the record (s)", ylabel="out (V)")
+    slice_axes.legend(fontsize=7, loc="upper right")
+    for axes in (record_axes, slice_axes):
+        axes.grid(True, alpha=0.3)
+    finish(figure, target, run, "model at tt, extracted core for the slice, ecg bench, "
+           "50 mV step at 1 s")
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     run = Path(argv[0] if argv else "build/signoff/channel/spec")
@@ -124,6 +147,8 @@ def main(argv=None):
     noise_curve(run, folder / "noise.png")
     thd_spectrum(run, folder / "thd.png")
     startup_curve(run, folder / "startup.png")
+    if len(argv) > 2:
+        ecg_record(Path(argv[2]), folder / "ecg.png")
     return 0
 
 
