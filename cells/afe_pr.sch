@@ -24,7 +24,8 @@ C {lab_pin.sym} 480 -730 0 1 {name=l3 lab=ib}
 C {lab_pin.sym} 480 -760 0 1 {name=l4 lab=vdd}
 T {120 fingers of 0.84 um, the unit of every
 source below, so the ratios hold over corners;
-VSG 0.75 V at ss, 0 C} 500 -880 0 0 0.2 0.2 {}
+one finger repeated by mult, each with half a
+shared strip, as drawn; VSG 0.75 V at ss, 0 C} 500 -880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 760 -800 0 0 {name=MSV1 L=4 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 780 -830 0 1 {name=l5 lab=vdd}
 C {lab_pin.sym} 740 -800 0 0 {name=l6 lab=ib}

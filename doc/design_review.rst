@@ -197,8 +197,9 @@ fails outright, and medium where a budget or a margin is lost.
      - The OTA block benches load the OTA with a stand-in follower and
        an ideal sink in place of afe_buf.
      - medium
-     - Open. The fix comes with the block runs that feed the model.
-     - Not run yet.
+     - ota_open and ota_noise load the OTA with afe_buf fed from
+       afe_bias, with the channel's wire loads and 5 pF.
+     - ota_open at tt: vout 0.940 V, as in the channel (schematic).
    * - 21
      - The table gave abstol as 1e-18 while only gmin is set, and the
        default abstol of 1 pA is 5 to 10 times I_sat.

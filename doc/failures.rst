@@ -220,8 +220,8 @@ and the fix now in the design or the benches.
 - Fix: fingers are joined as one finger repeated with m and mult, which
   gives exactly the current of the separate fingers at every corner and
   keeps each finger's mismatch. The schematic's replica units (W 1 um,
-  nf 2) still see the other corner shift, so schematic and extracted
-  corners differ by up to 14 % at ss and ff.
+  nf 2) then still saw the other corner shift, so schematic and
+  extracted corners differed by up to 14 % at ss and ff until entry 24.
 
 22. Array fault refused by its own build
 ========================================
@@ -246,3 +246,53 @@ and the fix now in the design or the benches.
 - Fix: 96 units a side centre the corner between the two crossings,
   0.214 to 0.561 Hz, about 7 % inside either end. The 10 % margin at the
   crossings is not met, and I_rep alone cannot meet it.
+
+24. Model corner off the extracted channel at ss and ff
+=======================================================
+
+- Failure: the model's high-pass corner, set from the pr_element run of
+  the schematic afe_pr, missed the extracted channel's by 13 to 20 % at
+  ss and ff (20.4 % at ff_cold).
+- Cause: the schematic gave the repeated fingers of MREF, MSKR, MBV, MBO
+  and the replica units as one instance of the whole width with nf, and
+  the kit's process corners shift an instance by its whole W. The layout
+  draws each finger as a device of its own.
+- Fix: the schematic gives each of them as the drawn finger (W 0.84 or
+  0.5 um, nf 1) repeated with mult, and the layout script reads the
+  finger count as nf times mult. The GDS and its extraction are
+  unchanged, and LVS still matches.
+
+25. Model corner off the extracted channel when hot
+===================================================
+
+- Failure: after that fix the model's corner read 34 % above the
+  channel's at ss_hot and 38 % at ff_hot, while the cold corners agreed
+  within 1 %.
+- Cause: xschem's area formula gives a single finger its own drain and
+  source strips, so the 600 boost fingers on each replica drain carried
+  twice the drawn diffusion. At 70 C their extra junction current into
+  dv and do raised the replica's VGS by 13 mV (43.8 against 30.9 mV at
+  ss_hot).
+- Fix: the repeated fingers carry ad and as of W times 0.145 um and pd
+  and ps of W plus 0.29 um, half a shared strip each, as drawn. The
+  schematic's gate line then sits within 0.1 mV of the extracted
+  channel's at ss_hot and ff_hot, and the model agrees within 1 % at
+  every corner.
+
+26. Model leaving the rail too early after an electrode step
+============================================================
+
+- Failure: on the slice around the 50 mV step, the model left the rail
+  15 ms before the extracted channel, and the two outputs differed by
+  842 mV at most and 94 mV rms.
+- Cause: the model's vn half passed its saturation current whatever vn
+  did, while the real half's gate line and body sit on vcm, so its
+  current falls as vn rises above vcm. The model also left the OTA's
+  input capacitance off vp, so vp jumped 49 mV where the channel's
+  jumped 46 mV.
+- Fix: the vn half is referred to vcm in the model, and the ota_open
+  bench measures the charge into vp for a 40 mV step with the output
+  railed (5.9 pF at tt). The small-signal input capacitance was not used,
+  because it carries the first stage's Miller capacitance (15.5 pF at
+  100 Hz), which a railed stage lacks. The model now leaves the rail
+  5 ms after the channel, with 412 mV at most and 37 mV rms between them.
