@@ -35,8 +35,11 @@ the five sign-off corners (tt, ss_cold, ss_hot, ff_cold, ff_hot). Every
 figure comes from the run `signoff run signoff/channel.toml`, in which
 the drawn core (OTA, pseudo-resistors and capacitor array) is extracted
 from its layout with its capacitance, and afe_bias and afe_buf are
-schematics with estimated wire loads. The drawn core alone is signed off
-by `signoff run signoff/core.toml` (DRC, LVS and its gain row).
+schematics with estimated wire loads. The model rows come from the
+Verilog-A model in model/afe_channel.va, whose parameters are set at
+each corner from block runs, beside the extracted channel's ac run. The
+drawn core alone is signed off by `signoff run signoff/core.toml` (DRC,
+LVS and its gain row).
 
 | Row | Limit | Worst figure | Corner | Source |
 |---|---|---|---|---|
@@ -57,7 +60,8 @@ by `signoff run signoff/core.toml` (DRC, LVS and its gain row).
 | Drawn core gain at 40 Hz, loop closed at out | 39 to 41 dB | 39.95 dB | ss_hot | extracted core |
 | Stretch: high-pass corner | 0.2 to 0.6 Hz | 0.270 to 0.442 Hz | ff_hot, ss_cold | extracted core |
 | Stretch: input-referred noise | at most 3 uVrms | 1.92 uVrms | ff_hot | extracted core |
-| Model against channel, high-pass corner | at most 20 % | not built | | |
+| Model against channel, high-pass corner | at most 20 % | MODEL_AGREE | MODEL_AGREE_CORNER | model and extracted core |
+| Model's own high-pass corner (project row) | 0.1 to 1 Hz | MODEL_FHP | MODEL_FHP_CORNERS | model |
 
 The power-up figure reads 0.50 s because the release of settle at 0.5 s
 kicks out by 7 to 8 mV for a moment. Out and vp are within 5 mV of vcm
@@ -77,13 +81,18 @@ make results
 make test
 ```
 
-`make test` is what CI runs, through `.ci/run`. It builds the netlists
-and the core's layout, runs the tests, and then `signoff run` on
-signoff/channel.toml and signoff/core.toml. The studies `make op`,
-`make gmin`, `make abstol`, `make step`, `make startup-low`,
-`make crossings`, `make margin`, `make mismatch-hot`, `make noise-blocks`
-and `make blocks` are run by hand, and their results are recorded in the
-datasheet with the run that made them.
+`make test` is what CI runs, through `.ci/run`. It builds the netlists,
+the core's layout and the model, runs the tests, and then `signoff run`
+on signoff/channel.toml and signoff/core.toml. The studies `make ecg`,
+`make integrator`, `make op`, `make gmin`, `make abstol`, `make step`,
+`make startup-low`, `make crossings`, `make margin`, `make mismatch-hot`,
+`make noise-blocks` and `make blocks` are run by hand, and their results
+are recorded in the datasheet with the run that made them. `make ecg`
+runs the 10 s synthetic ECG record on the model at tt, ss_cold and
+ff_hot, and a 1 s slice of it around an electrode step on the extracted
+channel at tt, and prints its figures. `make plots` redraws the
+datasheet's curves from the last sign-off run and the tt record of
+`make ecg`.
 
 ## 3. Tools
 
@@ -95,6 +104,7 @@ The project needs the following tools, which the machine image carries.
 | ngspice 45 | Every bench |
 | xschem | Netlists of the leaf cells |
 | Magic 8.3 | The core's layout script, and through signoff its extraction and DRC |
+| OpenVAF | Compiles the Verilog-A model into build/model, which signoff loads through `[spice] osdi` |
 | Netgen, KLayout | LVS and the kit's DRC deck, run by signoff; KLayout's Python module draws the layout picture |
 | SKY130 (sky130A under PDK_ROOT) | Device models and symbols |
 | Python 3.11 with numpy, scipy, pytest, matplotlib | The measurement package rouse_afe and its tests |
@@ -109,10 +119,11 @@ on such files.
 | Path | Contents |
 |---|---|
 | cells/ | xschem leaf cells afe_ota, afe_pr, afe_caps, afe_bias, afe_buf and their symbols |
+| model/ | The channel's Verilog-A model |
 | spice/ | Hand-written upper levels afe_core and afe_channel, and the estimated wire loads between core, bias and buffer |
 | layout/ | The core's Magic script afe_core.tcl with one file a block, and the layout picture script |
-| benches/ | Channel benches, one plain ngspice deck each, and block benches in benches/blocks/ |
-| rouse_afe/ | Measurement package: raw reader, corner, noise, THD, settling, step-response and loop-gain extraction, and the joining of parallel fingers in the extracted core |
+| benches/ | Channel benches, one plain ngspice deck each, block benches in benches/blocks/ and the model's decks in benches/model/ |
+| rouse_afe/ | Measurement package: raw reader, corner, noise, THD, settling, step-response and loop-gain extraction, the joining of parallel fingers in the extracted core, the model's parameters and benches, and the synthetic ECG record |
 | tests/ | pytest tests of the package, with the decks that they simulate in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | The sign-off configuration, the locked limits and the pending list |
 | doc/ | Datasheet, design review, design failures and the datasheet curves |
@@ -120,6 +131,14 @@ on such files.
 ## 5. Open items
 
 signoff/pending lists every row and part that is not met or not built,
-and CI prints it. The Verilog-A model with its agreement row, its own
-corner row and fault entry, and the 10 s ECG record are not built yet.
-The channel has no logic: settle is a level driven by the system.
+and CI prints it. It is empty: every row of the specification is built
+and met at the five corners. The corner budget's 10 % margin inside the
+0.2 to 0.6 Hz window is not met at the skewed-passive crossings, which
+keep about 7 % (doc/crossings.rst). That is a figure of `make crossings`
+and not a row.
+
+The channel has no logic. settle is a level driven by the system and
+switches a transistor inside afe_pr directly, and every other control
+is a bench-set bias, so the specification's logic checks (the
+self-checking bench, the reset test in Icarus and the OpenROAD flow) do
+not apply, and no logic fault is planted.
