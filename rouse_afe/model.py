@@ -16,14 +16,15 @@ from rouse_afe import ecg, measure
 from rouse_afe.merge import NetlistError, spice_number
 from rouse_afe.raw import plot_holding
 
-ROOT     = Path(__file__).resolve().parent.parent
-F_MID    = 40.0                                  # Hz, mid-band reference
-C_LOAD   = 5e-12                                 # F, ADC load of buf_load
-MIM      = "sky130_fd_pr__cap_mim_m3_1"
-FIGURE   = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S*)", re.I)
-FAILURES = re.compile(r"^\s*error\b|timestep too small|simulation\(s\) aborted|"
-                      r"\bfailed!?\s*$|not available or has zero length|no such variable",
-                      re.I | re.M)
+ROOT       = Path(__file__).resolve().parent.parent
+F_MID      = 40.0                                  # Hz, mid-band reference
+NOISE_BAND = (0.5, 1000.0)                         # Hz
+C_LOAD     = 5e-12                                 # F, ADC load of buf_load
+MIM        = "sky130_fd_pr__cap_mim_m3_1"
+FIGURE     = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S*)", re.I)
+FAILURES   = re.compile(r"^\s*error\b|timestep too small|simulation\(s\) aborted|"
+                        r"\bfailed!?\s*$|not available or has zero length|no such variable",
+                        re.I | re.M)
 
 # Block benches that feed the model, and the figures each must print
 BLOCKS = {
@@ -367,6 +368,9 @@ def bench_model(options):
     deck = corner.model_deck("model_ac", deck_body(ROOT / "benches" / "model" / "ac.sp"))
     simulate(deck)
     gain, f_hp, f_lp = band(deck.with_name("ac.raw"))
+    plot = plot_holding(deck.with_name("noise.raw"), "frequency", "onoise_spectrum")
+    noise = measure.integrated_noise(plot.vector("frequency"), plot.vector("onoise_spectrum"),
+                                     *NOISE_BAND) / 10 ** (gain / 20)
 
     deck = write_deck(corner.folder / "channel_ac", "ac on the channel",
                       [corner.header, corner.netlist],
@@ -378,6 +382,7 @@ def bench_model(options):
             ("fhp_hz",          f_hp),
             ("gain_db",         gain),
             ("flp_hz",          f_lp),
+            ("vn_in_uvrms",     1e6 * noise),
             ("fhp_channel_hz",  f_hp_channel),
             *printed_parameters(values)]
 

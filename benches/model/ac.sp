@@ -26,5 +26,10 @@ cload   out     0       5p
 op
 ac dec 20 10m 1meg
 write ac.raw v(out) v(ep) v(en)
+
+* output noise, electrodes included, referred later over the 40 Hz gain
+noise v(out) vep dec 100 0.4 1.25k
+setplot noise1
+write noise.raw onoise_spectrum
 .endc
 .end
