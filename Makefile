@@ -95,7 +95,7 @@ build/merged/afe_core.spice: build/gds/afe_core.gds rouse_afe/merge.py
 # ------------------------------------------------------------------
 
 results: setup netlist layout model
-	@for bench in $(BENCHES); do $(SIM) $$bench --corner tt --samples 0 | head -1; done
+	@for bench in $(BENCHES) model; do $(SIM) $$bench --corner tt --samples 0 | head -1; done
 
 # ------------------------------------------------------------------
 # Tests and sign-off
@@ -112,7 +112,7 @@ signoff: setup netlist layout model
 
 pending:
 	@echo "Open items (signoff/pending):"
-	@cat signoff/pending
+	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "none"; fi
 
 # ------------------------------------------------------------------
 # Drawn blocks, each alone into build/gds

@@ -37,6 +37,11 @@ diode-connected. The element resistance drops by the same factor, and vp,
 vn and out reach their operating points within 0.2 s after power-up or an
 electrode step.
 
+A Verilog-A model of the channel, model/afe_channel.va, takes its
+parameters at each corner from runs of the blocks alone and agrees with
+the extracted channel's high-pass corner within 1 % (section 9). It runs
+the 10 s synthetic ECG record of section 10.
+
 2. Ports
 ========
 
@@ -189,27 +194,67 @@ The Source column says which view each figure comes from.
    * - Replica VDS, settle low (mV)
      - at least 120
      - 479
-     - 626
-     - 347
-     - 549
-     - 262
+     - 633
+     - 355
+     - 541
+     - 254
      - schematic afe_pr
    * - Replica VDS, settle high, out at 0.75 V (mV)
      - at least 120
      - 369
-     - 423
-     - 333
-     - 384
-     - 290
+     - 427
+     - 337
+     - 380
+     - 286
      - schematic afe_pr
    * - Replica drain leakage (% of I_rep)
      - at most 7
      - 0.0526
-     - 0.00146
-     - 6.2
-     - 0.00129
-     - 5.94
+     - 0.00138
+     - 5.88
+     - 0.00137
+     - 6.27
      - schematic afe_pr
+   * - Model against channel, high-pass corner error (%)
+     - at most 20
+     - 0.09
+     - 0.83
+     - 0.16
+     - 0.82
+     - 0.68
+     - model and extracted core
+   * - High-pass corner of the model (Hz), project row
+     - 0.1 to 1
+     - 0.347
+     - 0.445
+     - 0.320
+     - 0.383
+     - 0.272
+     - model
+   * - Mid-band gain of the model at 40 Hz (dB)
+     - no row
+     - 39.97
+     - 39.97
+     - 39.95
+     - 39.97
+     - 39.96
+     - model
+   * - Low-pass corner of the model into 5 pF (kHz)
+     - no row
+     - 14.9
+     - 13.2
+     - 12.8
+     - 16.9
+     - 16.4
+     - model
+   * - Input-referred noise of the model, 0.5 Hz to 1 kHz (uVrms)
+     - no row
+     - 1.90
+     - 1.90
+     - 1.98
+     - 1.93
+     - 2.03
+     - model
 
 The output shift is the mean of out less vcm over the THD record, left
 by the out-pocket junction of PR_f that leaks only while out is below
@@ -219,7 +264,16 @@ power is 11.2 uW at 1.8 V and 27 C (limit 15 uW), with the bench current
 fed from a source of its own, from the power bench at tt. Over 30
 fixed-seed mismatch samples at tt the high-pass corner lies between
 0.307 and 0.391 Hz. The replica rows come from the pr_element block
-bench, which holds afe_pr alone as a schematic.
+bench, which holds afe_pr alone as a schematic. The model rows come from
+the model bench of the same run (section 9), whose error row compares
+the model's corner with the extracted channel's ac run at each corner.
+
+The curves give the gain and phase of the ac bench at the five corners
+and the spectrum of the THD record at tt, both from the run above.
+
+.. image:: img/gain.png
+
+.. image:: img/thd.png
 
 The power-up figure is 0.50 s at every corner because the falling settle
 edge kicks out by 6.7 to 8.1 mV for well under a millisecond. Before the
@@ -339,7 +393,8 @@ on the schematic. The table gives that split at tt.
    * - Total (schematic)
      - 1.83
 
-The extracted core gives 1.86 uVrms at tt in the run of section 3.
+The extracted core gives 1.86 uVrms at tt in the run of section 3, and
+the model, whose elements carry the full 4kT/R, 1.90 uVrms (section 9).
 
 Note that the kit's BSIM4 cards give the pseudo-resistors far less noise
 than 4kT/R. The kT/C estimate for the two elements, shaped by the
@@ -374,10 +429,12 @@ move at about I_sat / Cin.
 The pr_element block bench drives afe_pr alone as a schematic and
 measures the transfer conductance from out to vn, the saturation current
 with out 250 mV from vn, the replica's current, VGS and VDS, and its drain
-leakage. The corner column is 1/(2 pi R Cf) with Cf of 1 pF. The figures
-come from the pr_element runs of the signoff run and of ``make margin``.
+leakage. It also measures both elements with settle low and high for the
+model. The schematic gives every repeated finger as the drawn unit,
+repeated with mult and with half a shared diffusion strip, so its gate
+lines sit within 0.1 mV of the extracted core's at ss_hot and ff_hot.
 
-The table gives the run of section 3 at each corner.
+The table gives the pr_element runs of section 3 at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -401,60 +458,61 @@ The table gives the run of section 3 at each corner.
      - 0.05
      - 1014
    * - ss_cold
-     - 362
-     - 0.44
-     - 123 to 124
-     - 90.2
-     - 174
-     - 626
+     - 305
+     - 0.522
+     - 146 to 147
+     - 95.4
+     - 180
+     - 633
      - 0.001
-     - 1048
+     - 990
    * - ss_hot
-     - 489
-     - 0.326
-     - 109 to 127
-     - 88.0
-     - 25
-     - 347
-     - 6.2
-     - 1083
+     - 424
+     - 0.375
+     - 126 to 145
+     - 92.8
+     - 31
+     - 355
+     - 5.9
+     - 1026
    * - ff_cold
-     - 375
-     - 0.425
-     - 121 to 122
-     - 101.5
-     - 140
-     - 549
+     - 448
+     - 0.355
+     - 101 to 102
+     - 96.0
+     - 134
+     - 541
      - 0.001
-     - 945
+     - 1001
    * - ff_hot
-     - 545
-     - 0.292
-     - 99 to 120
-     - 91.7
-     - -12
-     - 262
-     - 5.94
-     - 980
+     - 631
+     - 0.252
+     - 86 to 105
+     - 86.9
+     - -18
+     - 254
+     - 6.3
+     - 1036
 
-I_rep moves by less than 8 % over the corners. R rises 1.35 times at ss
-and 1.45 times at ff from 0 to 70 C, against the 1.26 of UT alone,
+I_rep moves by less than 10 % over the corners. R rises 1.39 times at ss
+and 1.41 times at ff from 0 to 70 C, against the 1.26 of UT alone,
 because the threshold difference between a 3 um replica finger and a
 20 um half has a temperature coefficient of its own. Replica fingers of
-L 3 um in place of 2 um narrowed that term, and cost drain leakage (6.2 %
-of I_rep at ss_hot, within its 7 % budget).
+L 3 um in place of 2 um narrowed that term, and cost drain leakage (6.3 %
+of I_rep at ff_hot, within its 7 % budget). The corner column uses 1 pF
+for Cf, while the extracted core's Cf is 0.93 to 1.17 pF over the
+capacitor corners, which section 9 takes into account.
 
 The boost ratio is the current into each gate line's replica with settle
 high over I_rep with settle low, measured at every corner. The boost
-source's drain keeps at least 447 mV from vdd with settle high and out at
+source's drain keeps at least 443 mV from vdd with settle high and out at
 0.75 V (ss_cold), and every replica drain and gate line node keeps at
-least 240 mV from either rail. Each follower sink carries 3.9 to 4.2 nA
+least 234 mV from either rail. Each follower sink carries 3.9 to 4.2 nA
 to vss with settle low.
 
 The replica_loop block bench steps I_rep by 10 % with settle low and high
 and toggles settle, with 1 us edges. The table gives the gate line gv of
-the vcm side at tt and ss_cold (schematic); the out side's go is within
-1 %. Overshoot is in percent of the step and settling is to 1 % of it.
+the vcm side at tt and ss_cold from ``make blocks`` (schematic). Overshoot is in percent of the step and settling is to 1 % of it.
 
 .. list-table::
    :header-rows: 1
@@ -465,25 +523,25 @@ the vcm side at tt and ss_cold (schematic); the out side's go is within
      - ss_cold overshoot (%)
      - ss_cold settling (us)
    * - I_rep step, settle low
-     - 0.0002
-     - 1030
-     - 0.0006
-     - 1100
+     - 0.76
+     - 1026
+     - 0.0001
+     - 1032
    * - settle rises
      - 0.00002
      - 321
      - 0.00003
-     - 346
+     - 348
    * - I_rep step, settle high
-     - 0.00002
+     - 0.0001
      - 91
      - 0.0001
      - 102
    * - settle falls
-     - 152
-     - 2725
-     - 210
-     - 3800
+     - 153
+     - 2718
+     - 214
+     - 3623
 
 No event rings. When settle falls, the boosted replica, its gate still
 high, pulls its drain to its source and cuts the follower off, and the
@@ -561,8 +619,391 @@ fingers joined into repeated single fingers (``python3 -m
 rouse_afe.merge``), which runs as fast as the schematic and which signoff
 checks against the schematic.
 
-9. Corners, crossings and mismatch
-==================================
+9. Behavioural model
+====================
+
+model/afe_channel.va is a Verilog-A model of the channel. ``make model``
+compiles it with OpenVAF into build/model/afe_channel.osdi, which
+signoff/channel.toml loads through ``[spice] osdi``. Its ports are those
+of afe_channel less iref (vdd, vss, inp, inn, vcm, settle, out), and it
+holds vp, vn, the feedback element's midpoint mid and the OTA output amp
+as internal nodes. Every element is a current contributed from charges
+under ddt or from node voltages, so the model is continuous in time and
+uses no event or delay operator. The equations are as follows, with the
+same element on the vp side as on the vn side for each capacitor.
+
+.. code-block:: text
+
+   capacitor array        i(inp, vp) = c_in   d(v_inp - v_vp)/dt
+                          i(vcm, vp) = c_f    d(v_vcm - v_vp)/dt
+                          i(vp, vss) = c_node d(v_vp)/dt
+
+   feedback element       u           = i_sat_fb / (2 g_fb)
+                          i(out, mid) = i_sat_fb (exp((v_out - v_mid)/u) - 1)
+                          i(mid, vn)  = i_sat_fb (exp((v_vcm - v_vn)/u) - exp((v_vcm - v_mid)/u))
+
+   vcm-side element       u_ref       = i_sat_ref / g_ref
+                          i(vcm, vp)  = i_sat_ref (exp((v_vcm - v_vp)/u_ref) - 1)
+
+   settle                 b = (1 + tanh((v_settle - v_dd/2) / 25 mV)) / 2
+                          x = x_low (x_high / x_low)^b   for each g and i_sat
+
+   OTA                    v_amp + tau d(v_amp)/dt = ota_gain (v_vp - v_vn)
+                          tau = ota_gain / (2 pi ota_gbw)
+                          v_amp held between out_low and out_high over buf_gain
+
+   buffer                 i(out) = 2 pi buf_bandwidth c_load (v_out - buf_gain v_amp)
+
+   noise                  OTA input: noise_white^2 + noise_flicker / f
+                          each element: 4 k T g
+
+The out half of the feedback element has its gate line and body on out,
+and the vn half on vcm. Each half passes at most i_sat toward its own
+side and grows exponentially the other way, so the pair saturates in both
+directions with a conductance g at rest, and the vn half's current falls
+as vn rises above vcm. The vcm-side pair shares one gate line and body on
+vcm, so it saturates only while vp is above vcm. The output's ends hold
+amp with a soft clamp of 5 mV width. The buffer's level shift is left
+out, because the loop sets the output's DC level. The elements carry
+their full thermal noise, 4kT/R, because the kit's cards give the halves
+about a fifteenth of it in .noise.
+
+The model bench of signoff/channel.toml runs at each corner. It first
+runs the block benches below through the corner's header and netlist,
+each block alone into its next stage, and writes the parameters into the
+model card afe_model.inc of its run folder. It then runs the model's ac
+and noise decks (benches/model/ac.sp) and the extracted channel's ac
+bench, and prints the model's figures and the error of its high-pass
+corner. No parameter comes from the channel's own ac run. The table gives
+where each parameter comes from.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Block bench
+     - Figure
+   * - c_in, c_f
+     - caps (afe_caps) and the extracted core's netlist
+     - MiM unit capacitance at the corner from caps, times the core's
+       units between vn and inn or out, plus the extracted parasitic
+       capacitance between the same nets
+   * - c_node
+     - the extracted core's netlist and ota_open
+     - every other parasitic capacitance on vn, plus the OTA's input
+       charge for a 40 mV step at vp with the output railed
+   * - g_fb, i_sat_fb, g_ref, i_sat_ref and their settle values
+     - pr_element (afe_pr)
+     - transfer conductance from out to vn and from vcm to vp at rest,
+       saturation current at 250 mV (feedback element) and 100 mV above
+       vcm (vcm-side element), settle low and high
+   * - ota_gain, ota_gbw, out_low, out_high
+     - ota_open (afe_ota into afe_buf fed from afe_bias)
+     - DC gain, gain times frequency at 10 kHz, and out with the servo
+       asking 1.5 V past either rail
+   * - noise_white, noise_flicker
+     - ota_noise
+     - fitted to the input density at 1 Hz and 1 kHz
+   * - buf_gain, buf_bandwidth
+     - buf_load (afe_buf into 5 pF)
+     - small-signal gain and -3 dB bandwidth at out = 0.50 V
+
+The ota_open bench measures the OTA's input capacitance as charge for a
+step, 5.9 pF at tt, and not as the small-signal figure (15.5 pF at
+100 Hz), which carries the first stage's Miller capacitance that a railed
+stage lacks. The table gives the parameters at every corner, from the
+model bench run by ``signoff sim signoff/channel.toml model --corner X``
+on the final design.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - c_in (pF)
+     - 104.38
+     - 116.82
+     - 116.82
+     - 92.64
+     - 92.64
+   * - c_f (pF)
+     - 1.044
+     - 1.168
+     - 1.168
+     - 0.927
+     - 0.927
+   * - c_node (pF)
+     - 7.23
+     - 7.19
+     - 7.22
+     - 7.24
+     - 7.26
+   * - g_fb (pS)
+     - 2.282
+     - 3.279
+     - 2.359
+     - 2.233
+     - 1.584
+   * - i_sat_fb (fA)
+     - 110.8
+     - 146.7
+     - 135.2
+     - 101.5
+     - 95.6
+   * - g_ref (pS)
+     - 2.315
+     - 3.281
+     - 5.166
+     - 2.234
+     - 4.298
+   * - i_sat_ref (fA)
+     - 60.3
+     - 78.8
+     - 160.7
+     - 53.7
+     - 135.8
+   * - g_fb_settle (nS)
+     - 2.303
+     - 2.940
+     - 2.001
+     - 2.447
+     - 1.638
+   * - i_sat_fb_settle (pA)
+     - 113.9
+     - 134.9
+     - 109.0
+     - 113.2
+     - 90.1
+   * - g_ref_settle (nS)
+     - 2.304
+     - 2.941
+     - 2.004
+     - 2.448
+     - 1.642
+   * - i_sat_ref_settle (pA)
+     - 62.6
+     - 74.3
+     - 60.9
+     - 61.4
+     - 49.6
+   * - ota_gain (dB)
+     - 89.7
+     - 89.5
+     - 86.7
+     - 91.0
+     - 88.4
+   * - ota_gbw (MHz)
+     - 1.744
+     - 1.532
+     - 1.477
+     - 1.996
+     - 1.917
+   * - out_low (mV)
+     - 0.001
+     - 0.000
+     - 0.011
+     - 0.000
+     - 0.016
+   * - out_high (V)
+     - 1.351
+     - 1.129
+     - 1.202
+     - 1.518
+     - 1.590
+   * - noise_white (nV/rtHz)
+     - 29.8
+     - 28.4
+     - 32.9
+     - 28.0
+     - 32.6
+   * - noise_flicker (1e-13 V2)
+     - 2.26
+     - 2.48
+     - 2.13
+     - 2.47
+     - 2.13
+   * - buf_gain
+     - 0.9898
+     - 0.9897
+     - 0.9894
+     - 0.9900
+     - 0.9896
+   * - buf_bandwidth (kHz)
+     - 750
+     - 807
+     - 661
+     - 820
+     - 671
+   * - c_load (pF)
+     - 5
+     - 5
+     - 5
+     - 5
+     - 5
+
+The model agrees with the extracted channel's high-pass corner within
+0.09 to 0.83 % over the five corners (section 3), against the 20 % that
+the specification allows. Its low-pass corner, 12.8 to 16.9 kHz, is that
+of the extracted channel, 12.8 to 17.3 kHz, within 3 %. Its
+input-referred noise, 1.90 to 2.03 uVrms, lies 2 to 6 % above the
+extracted channel's 1.86 to 1.92 uVrms, because its elements carry the
+full 4kT/R. Under the planted fault irep_ratio the model's corner moves
+to 2.53 to 4.20 Hz, against 2.51 to 4.16 Hz for the extracted channel
+(section 15).
+
+10. ECG record
+==============
+
+rouse_afe writes a 10 s synthetic ECG at 72 beats a minute with a 1 mV R
+wave. Each beat is a sum of Gaussian P, Q, R, S and T waves with the
+angles, amplitudes and widths of Table 1 of "A Dynamical Model for
+Generating Synthetic Electrocardiogram Signals" (IEEE Transactions on
+Biomedical Engineering, 2003), the widths scaled with heart rate. The
+cycle length varies by 3 % rms and the amplitude by 2 % rms from beat to
+beat, from a fixed seed. The record is fed differentially through the
+two 10 kohm electrodes (ep = +ecg/2, en = -ecg/2) into the 5 pF load,
+with a 50 mV electrode offset on the signal electrode ep.
+
+``make ecg`` runs the record on the model at tt, ss_cold and ff_hot, in
+three runs: with the offset present from the start (start), with the
+offset arriving as a step with a 100 us edge 1 s into the record and
+settle raised for 0.5 s at the step (settle), and with the same step and
+settle held low (low). The R-wave gain is the median over the beats that
+stay 50 mV inside the output's swing of out at the R peak less out at
+the beat's isoelectric point, over the same difference of the input. The
+baseline has returned once out stays within 5 mV of the start run, which
+is the same record without the step. The last figure is the longest time
+that out spends within 50 mV of either end of its swing, the model's
+out_low and out_high. The table gives the run of ``make ecg`` on the
+final design, model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - R-wave gain, offset from the start (dB)
+     - 39.96
+     - 39.92
+     - 39.97
+   * - R-wave gain, step with settle raised (dB)
+     - 39.97
+     - 39.93
+     - 39.98
+   * - Baseline back within 5 mV after the step, settle raised (s)
+     - 0.535
+     - 0.498
+     - 0.647
+   * - Longest time near a swing end, settle raised (s)
+     - 0.044
+     - 0.043
+     - 0.047
+   * - R-wave gain, step with settle low (dB), the one beat before the
+       step
+     - 39.52
+     - 39.43
+     - 39.58
+   * - Baseline back within 5 mV after the step, settle low
+     - not within the record
+     - not within the record
+     - not within the record
+   * - Longest time near a swing end, settle low (s)
+     - 9.0
+     - 9.0
+     - 9.0
+
+The R-wave gain is within 0.08 dB of 40 dB in every run whose beats stay
+in the swing. With settle raised, the step drives out to its upper end
+for 43 to 47 ms, and the baseline is back within 5 mV 0.50 to 0.65 s
+after the step, once settle has fallen. While settle is high the
+high-pass corner is about 1000 times higher, so the P and T waves are
+shaped and out differs from the record without the step by more than
+5 mV until settle falls. With settle held low, out stays at its upper end
+for the rest of the record at every corner, because vp must return
+through the vcm-side element at its saturation current, about 60 fA at
+tt. The only beat in the swing is then the first, whose baseline is still
+settling from the start of the record, so its gain reads 0.4 to 0.6 dB
+low. The system must therefore raise settle after an electrode step.
+
+At tt the second of the record around the step, 0.5 to 1.5 s, with settle
+raised, also runs on the extracted channel, and both it and the model
+start from their operating points. The outputs are compared sample by
+sample on one grid. Before the step they agree within 0.15 mV, and from
+60 ms after the step to the end within 0.79 mV. The model leaves the
+upper end 49.7 ms after the step and the channel 44.7 ms after it, so
+the difference peaks at 412 mV in those 5 ms, and its rms over the whole
+second is 36.8 mV.
+
+.. image:: img/ecg.png
+
+11. Figures for the integrator
+==============================
+
+``make integrator`` runs the cmrr bench with 30 fixed-seed mismatch
+samples at tt and the zin bench at tt, ss_cold and ff_hot, both on the
+extracted core. No row holds these figures. The cmrr bench drives both
+electrodes together through their balanced 10 kohm for the common-mode
+gain, so its figure is what the channel's own mismatch leaves. The table
+gives the common-mode rejection over the 30 samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Least
+     - Median
+     - Greatest
+   * - CMRR at 50 Hz (dB)
+     - 70.4
+     - 74.2
+     - 81.1
+   * - CMRR at 60 Hz (dB)
+     - 70.4
+     - 74.2
+     - 81.1
+   * - Common-mode gain at 50 Hz (dB)
+     - -41.1
+     - -34.2
+     - -30.5
+
+The differential gain over the same samples is 39.90 to 39.99 dB. An
+electrode imbalance adds its own conversion on top, which the bench
+leaves out. The zin bench senses the current into each input pin at
+10 Hz, and the differential figure is what a floating source across the
+two electrodes sees. The table gives the input impedance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - inp (Mohm)
+     - 4317
+     - 4143
+     - 4431
+   * - inn (Mohm)
+     - 147
+     - 132
+     - 165
+   * - Differential (Mohm)
+     - 293
+     - 263
+     - 328
+
+The inp pin sees Cin in series with Cf to vcm, while inn looks into the
+virtual ground, so inp is about 30 times higher. The differential input
+is 293 Mohm at tt, close to the two 100 pF input capacitors in series.
+
+12. Corners, crossings and mismatch
+===================================
 
 Every row above is run by CI at the five corners of the specification.
 ``make crossings`` runs the shortest bench of every block (ota_open,
@@ -600,13 +1041,13 @@ spread of that run, extracted core.
      - 39.89 to 39.98
      - 39.90 to 39.98
 
-Note that the schematic and the extracted core give different corners at
-ss and ff. The schematic's replica units are W 1 um with two fingers,
-and the kit's process corners shift an instance by its whole W, while the
-layout draws each finger as a device of 0.5 um. The extracted corners
-spread 1.66 to 1, the schematic's 1.93 to 1 (0.277 to 0.462 Hz).
+The kit's process corners shift an instance by its whole W, so the
+schematic of afe_pr gives each repeated finger as the drawn unit with
+mult, and the joined extracted netlist does the same. The schematic's
+element then gives the extracted channel's corner within 1 % at every
+corner, as the model's agreement row shows.
 
-10. Simulation options
+13. Simulation options
 ======================
 
 signoff/channel.toml sets gmin to 1e-18 S, because ngspice's default of
@@ -619,12 +1060,14 @@ corner, THD or output shift moved (fhp_hz 0.34746 Hz, thd_pct 0.094447 %,
 out_shift_mv 8.7807 mV). The gmin study moved the output offset from
 25.9 to 26.5 uV and the low-pass corner by 3 Hz.
 
-11. Blocks
+14. Blocks
 ==========
 
-The block benches run each leaf alone into its next stage. The figures
-below are from ``make blocks``, schematic, at the worst corner of each,
-and from ``make crossings`` for the crossings.
+The block benches run each leaf alone into its next stage: the OTA into
+afe_buf fed from afe_bias, with the channel's wire loads and 5 pF, and
+the buffer into 5 pF. The figures below are from ``make blocks`` on the
+final design, schematic, at the worst corner of each, and from
+``make crossings`` for the crossings.
 
 .. list-table::
    :header-rows: 1
@@ -635,7 +1078,7 @@ and from ``make crossings`` for the crossings.
      - Corner
    * - afe_ota
      - DC gain
-     - 86.2 dB
+     - 86.7 dB
      - ss_hot
    * - afe_ota
      - Gain-bandwidth
@@ -644,6 +1087,10 @@ and from ``make crossings`` for the crossings.
    * - afe_ota
      - Supply current
      - 4.75 uA
+     - ff_hot
+   * - afe_ota
+     - Phase margin at the channel's feedback factor of 1/105
+     - 83.3 deg
      - ff_hot
    * - afe_ota
      - Input noise, 0.5 Hz to 1 kHz
@@ -670,11 +1117,13 @@ and from ``make crossings`` for the crossings.
      - 1.53 uA
      - ff_hot
 
-The OTA is not stable at unity gain through the follower on its own
-(21 to 29 deg at vout). It is meant to run only in the channel loop,
-whose feedback factor is about 1/105 and whose margin is above 87 deg.
+The OTA is not stable at unity gain on its own (9 to 19 deg at vout, and
+-13 to 1 deg through the follower). It is meant to run only in the
+channel loop, whose feedback factor is about 1/105 and whose margin is
+above 87 deg in the channel's loop bench. In ota_open, vout rests at
+0.940 V at tt, as in the channel.
 
-12. Planted faults
+15. Planted faults
 ==================
 
 Each planted fault is a patch under tests/faults whose first lines say
@@ -693,32 +1142,30 @@ table gives the result of the runs named in section 3 and section 8.
      - MFB, the out half of PR_f, gated from the vcm-side gate line, in
        the schematic and the layout script alike
      - out_shift, thd bench
-     - 158.5 to 179.8 mV at every corner against 120 mV, THD still
+     - 158.8 to 179.8 mV at every corner against 120 mV, THD still
        under 1 %
    * - irep_ratio
-     - the I_rep reference typed as 12 fingers in place of 120, which
+     - the I_rep reference typed as 12 units in place of 120, which
        reaches the layout through the netlist
      - hp_corner, ac bench
-     - 2.41 to 3.99 Hz at every corner against 1 Hz
+     - 2.51 to 4.16 Hz at every corner against 1 Hz
+   * - irep_ratio_model
+     - the same slip, through the block runs that set the model
+     - model_hp_corner, model bench
+     - 2.53 to 4.20 Hz at every corner against 1 Hz
    * - array_cinn_on_inp
      - one Cin_n unit's bottom plate strapped to the inp bus in the
        array script
      - lvs, signoff/core.toml
      - mismatch of the cap_mim_m3_1 devices on inp and vn
 
-13. Curves
+16. Curves
 ==========
 
 The curves are drawn by ``make plots`` (``python3 -m rouse_afe.plots``)
-from the folders of the run ``signoff run signoff/channel.toml``, and are
-committed as generated files. The layout picture is drawn by
-``$PYTHON_EXE layout/plot_layout.py`` from the built GDS.
-
-.. image:: img/gain.png
-
-14. Not built yet
-=================
-
-The Verilog-A model with its agreement row, its own corner row and the
-fault entry that moves it, and the 10 s ECG record are not built yet and
-stand in signoff/pending.
+from the folders of the run ``signoff run signoff/channel.toml`` (gain and
+phase, input noise, THD spectrum and power-up) and of ``make ecg`` at tt
+(the ECG record), and are committed as generated files. Each names the
+run and the view that made it. The layout picture is drawn by
+``$PYTHON_EXE layout/plot_layout.py`` from the built GDS. They appear in
+sections 3, 5, 6, 8 and 10.

@@ -394,6 +394,7 @@ SETTLE_FOR = 0.5                                 # s
 EDGE       = 1e-4                                # s, settle and offset edges
 SLICE      = (0.5, 1.5)                          # s, the extracted channel's part
 SLICE_CORNER = "tt"
+RAIL       = 0.06                                  # s after the step, leaving the rail
 RUNS = {
     "start":  {"offset_at": None,    "settle": False},
     "settle": {"offset_at": STEP_AT, "settle": True},
@@ -484,6 +485,17 @@ def bench_ecg(options):
         time_channel, out_channel = ecg.vectors(channel_raw, "time", "v(out)")
         largest, rms = ecg.compare_records(time_model, out_model, time_channel, out_channel)
         figures += [("slice_max_diff_mv", 1e3 * largest), ("slice_rms_diff_mv", 1e3 * rms)]
+
+        # the same apart from the moment each output leaves the rail
+        step = STEP_AT - start
+        for window, low, high in (("before", 0.0, step), ("after", step + RAIL, stop - start)):
+            parts = []
+            for time, out in ((time_model, out_model), (time_channel, out_channel)):
+                time, out = np.real(time), np.real(out)
+                inside = (time >= low) & (time <= high)
+                parts += [time[inside], out[inside]]
+            largest, _ = ecg.compare_records(*parts)
+            figures.append((f"slice_{window}_max_diff_mv", 1e3 * largest))
     return figures
 
 

@@ -55,19 +55,27 @@ LVS and its gain row).
 | Phase margin of the channel loop | at least 60 deg | 87.7 deg | ff_hot | extracted core |
 | Cold power-up, out and vp within 5 mV of vcm | at most 1 s | 0.50 s | every corner | extracted core |
 | Output shift at 500 mVpp, 10 Hz | within 120 mV | 30.8 mV | ff_hot | extracted core |
-| Replica drain-source voltage, settle low | at least 120 mV | 262 mV | ff_hot | schematic afe_pr |
-| Replica drain leakage | at most 7 % of I_rep | 6.2 % | ss_hot | schematic afe_pr |
+| Replica drain-source voltage, settle low | at least 120 mV | 254 mV | ff_hot | schematic afe_pr |
+| Replica drain leakage | at most 7 % of I_rep | 6.3 % | ff_hot | schematic afe_pr |
 | Drawn core gain at 40 Hz, loop closed at out | 39 to 41 dB | 39.95 dB | ss_hot | extracted core |
 | Stretch: high-pass corner | 0.2 to 0.6 Hz | 0.270 to 0.442 Hz | ff_hot, ss_cold | extracted core |
 | Stretch: input-referred noise | at most 3 uVrms | 1.92 uVrms | ff_hot | extracted core |
-| Model against channel, high-pass corner | at most 20 % | MODEL_AGREE | MODEL_AGREE_CORNER | model and extracted core |
-| Model's own high-pass corner (project row) | 0.1 to 1 Hz | MODEL_FHP | MODEL_FHP_CORNERS | model |
+| Model against channel, high-pass corner | at most 20 % | 0.83 % | ss_cold | model and extracted core |
+| Model's own high-pass corner (project row) | 0.1 to 1 Hz | 0.272 to 0.445 Hz | ff_hot, ss_cold | model |
 
 The power-up figure reads 0.50 s because the release of settle at 0.5 s
 kicks out by 7 to 8 mV for a moment. Out and vp are within 5 mV of vcm
-from 0.08 to 0.13 s on. The datasheet in doc/datasheet.rst gives the
-figures at every corner, the operating points, the noise contributions,
-the layout, the crossings and the block benches.
+from 0.08 to 0.13 s on. Both configurations end SIGNOFF PASS, and the
+three planted faults of the channel and the one of the core are caught.
+
+On the 10 s synthetic ECG record (`make ecg`, model), the R-wave gain is
+39.92 to 39.98 dB at tt, ss_cold and ff_hot. After a 50 mV electrode step
+with settle raised for 0.5 s, out rests at the swing's end for 43 to
+47 ms and its baseline is back within 5 mV 0.50 to 0.65 s after the step.
+With settle held low it stays at the end for the rest of the record. The
+datasheet in doc/datasheet.rst gives the figures at every corner, the
+operating points, the noise contributions, the layout, the model and its
+parameters, the ECG record, the crossings and the block benches.
 
 ## 2. Use
 
