@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rouse_afe import ecg, measure
+from rouse_afe import ecg, measure, post
 from rouse_afe.merge import NetlistError, spice_number
 from rouse_afe.raw import plot_holding
 
@@ -511,18 +511,7 @@ def main(argv=None):
                                   description="Model benches, run by signoff at one corner.")
     top.add_argument("bench", choices=sorted(BENCHES))
     options = top.parse_args(argv)
-    try:
-        figures = BENCHES[options.bench](options)
-        for name, value in figures:
-            if not math.isfinite(value):
-                raise ModelError(f"{name} is {value}")
-    except (OSError, ValueError) as error:
-        print(f"model {options.bench}: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.report(f"model {options.bench}", lambda: BENCHES[options.bench](options))
 
 
 if __name__ == "__main__":

@@ -277,21 +277,30 @@ def parser():
     return top
 
 
-def main(argv=None):
-    options = parser().parse_args(argv)
+def report(label, compute):
+    """Print the figures of compute(), or its error; the exit status."""
     try:
-        check_operating_point()
-        figures = BENCHES[options.bench](options)
+        figures = compute()
         for name, value in figures:
             if not np.isfinite(value):
                 raise measure.MeasurementError(f"{name} is {value}")
     except (OSError, ValueError) as error:
-        print(f"post {options.bench}: {error}", file=sys.stderr)
+        print(f"{label}: {error}", file=sys.stderr)
         return 1
 
     for name, value in figures:
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main(argv=None):
+    options = parser().parse_args(argv)
+
+    def figures():
+        check_operating_point()
+        return BENCHES[options.bench](options)
+
+    return report(f"post {options.bench}", figures)
 
 
 if __name__ == "__main__":
