@@ -50,8 +50,9 @@ other end from the transistors.
 
 Every crossing meets every row that its benches measure, and every
 headroom of the budget keeps at least 150 mV. The table gives the
-figures of one run of ``make crossings`` on the design with 96 replica
-units a side.
+figures of one run of ``make crossings`` on the final design, in which
+the schematic of afe_pr gives every repeated finger as the drawn unit.
+The OTA's block bench loads it with afe_buf fed from afe_bias.
 
 .. list-table::
    :header-rows: 1
@@ -97,10 +98,10 @@ units a side.
      - 0.050, 0.046
      - 0.032, 0.068
    * - OTA DC gain (dB) and gain-bandwidth (MHz)
-     - 86.6, 1.88
-     - 90.7, 1.57
-     - 89.0, 1.93
-     - 88.2, 1.52
+     - 87.1, 1.88
+     - 90.9, 1.57
+     - 89.5, 1.94
+     - 88.4, 1.52
    * - OTA tail VSD (mV)
      - 477
      - 665
@@ -117,31 +118,31 @@ units a side.
      - 209
      - 199
    * - Element R (Gohm)
-     - 550
-     - 359
-     - 362
-     - 545
+     - 637
+     - 303
+     - 305
+     - 631
    * - Replica VDS, settle low / high (mV)
-     - 263 / 289
-     - 624 / 424
-     - 626 / 423
-     - 262 / 290
+     - 255 / 285
+     - 632 / 428
+     - 633 / 427
+     - 254 / 286
    * - Replica leakage (% of I_rep)
-     - 5.98
+     - 6.31
      - 0.001
      - 0.001
-     - 5.94
+     - 6.27
    * - Boost ratio, and its drain's headroom (mV)
-     - 975, 581
-     - 1055, 806
-     - 1048, 447
-     - 980, 940
+     - 1030, 585
+     - 997, 802
+     - 990, 443
+     - 1036, 944
    * - Gate line dip at the falling settle edge (% of step), and its
        settling (ms)
-     - 79, 1.7
-     - 210, 3.6
-     - 212, 3.3
-     - 78, 1.9
+     - 77, 1.8
+     - 214, 3.5
+     - 216, 3.2
+     - 75, 1.9
 
 The power-up bench prints 0.50 s at every crossing for the same reason as
 at the corners: the falling settle edge kicks out by a few millivolts for
@@ -168,19 +169,19 @@ beside the same bench at 70 C.
      - ff, 1.98 V, 70 C
      - ff, 1.98 V, 85 C
    * - Element R (Gohm)
-     - 545
-     - 508
+     - 631
+     - 579
    * - 1/(2 pi R Cf) (Hz)
-     - 0.292
-     - 0.313
+     - 0.252
+     - 0.275
    * - Replica VDS (mV)
-     - 262
-     - 205
+     - 254
+     - 197
    * - Replica leakage (% of I_rep)
-     - 5.9
-     - 25.6
+     - 6.3
+     - 26.9
 
-From 70 to 85 C at ff the corner rises 0.50 %/C (schematic afe_pr). The
+From 70 to 85 C at ff the corner rises 0.61 %/C (schematic afe_pr). The
 diode-connected replica of the first build rose 3.3 %/C there, because
 its VDS had fallen to a few UT. The replica stays saturated at 85 C, and
 the corner's rise there comes from the replica's drain leakage, which

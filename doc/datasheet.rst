@@ -1013,9 +1013,9 @@ and startup benches once more at ff with 1.62 V and 70 C, at ss with
 transistors. Its results are recorded in doc/crossings.rst.
 
 ``make margin`` runs pr_element once more at ff, 1.98 V and 85 C, outside
-the specification's range. There the corner rises 0.50 %/C from 70 C
+the specification's range. There the corner rises 0.61 %/C from 70 C
 (schematic afe_pr), against 3.3 %/C for the diode-connected replica of
-the first build, and the replica's VDS is still 205 mV. doc/crossings.rst
+the first build, and the replica's VDS is still 197 mV. doc/crossings.rst
 gives the run.
 
 The corners and crossings together span 0.214 to 0.561 Hz (extracted
