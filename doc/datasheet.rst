@@ -314,9 +314,9 @@ VDSAT, and every one must be at least 150 mV.
      - 0.878
    * - Replica VGS (mV)
      - 99
-     - 174
-     - 25
-     - -12
+     - 180
+     - 31
+     - -18
    * - Pair margin, M1 / M2 (mV)
      - 347 / 339
      - 410 / 394
@@ -349,16 +349,16 @@ VDSAT, and every one must be at least 150 mV.
      - 927 / 915 / 989
    * - Out-side replica source margin over the swing (mV)
      - 511
-     - 189
-     - 455
-     - 899
+     - 182
+     - 447
+     - 907
    * - DC current through PR_f (fA)
-     - 0.0007
-     - 0.0001
-     - 0.077
+     - 0.0005
+     - 0.00006
+     - 0.078
      - 0.021
 
-The DC current through PR_f is largest at ss_hot, 0.077 fA, against an
+The DC current through PR_f is largest at ss_hot, 0.078 fA, against an
 element saturation current of about 110 fA.
 
 Note that the kit's cards have gate tunnelling switched off, so the
