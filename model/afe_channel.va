@@ -15,34 +15,34 @@ module afe_channel(vdd, vss, inp, inn, vcm, settle, out);
     // ------------------------------------------------------------------
 
     // capacitor array, each side
-    parameter real c_in             = 100e-12  from (0:inf);
-    parameter real c_f              = 1e-12    from (0:inf);
-    parameter real c_node           = 0.5e-12  from [0:inf);
+    parameter real c_in             = 100e-12  from (0:inf);    // F
+    parameter real c_f              = 1e-12    from (0:inf);    // F
+    parameter real c_node           = 0.5e-12  from [0:inf);    // F, vp and vn to vss
 
     // pseudo-resistors, settle low
-    parameter real g_fb             = 2.3e-12  from (0:inf);
-    parameter real i_sat_fb         = 110e-15  from (0:inf);
-    parameter real g_ref            = 2.3e-12  from (0:inf);
-    parameter real i_sat_ref        = 110e-15  from (0:inf);
+    parameter real g_fb             = 2.3e-12  from (0:inf);    // S, out to vn
+    parameter real i_sat_fb         = 110e-15  from (0:inf);    // A
+    parameter real g_ref            = 2.3e-12  from (0:inf);    // S, vcm to vp
+    parameter real i_sat_ref        = 110e-15  from (0:inf);    // A, vp above vcm
 
     // pseudo-resistors, settle high
-    parameter real g_fb_settle      = 2.3e-9   from (0:inf);
-    parameter real i_sat_fb_settle  = 110e-12  from (0:inf);
-    parameter real g_ref_settle     = 2.3e-9   from (0:inf);
-    parameter real i_sat_ref_settle = 110e-12  from (0:inf);
+    parameter real g_fb_settle      = 2.3e-9   from (0:inf);    // S
+    parameter real i_sat_fb_settle  = 110e-12  from (0:inf);    // A
+    parameter real g_ref_settle     = 2.3e-9   from (0:inf);    // S
+    parameter real i_sat_ref_settle = 110e-12  from (0:inf);    // A
 
     // OTA
-    parameter real ota_gain         = 3.0e4    from (0:inf);
-    parameter real ota_gbw          = 1.7e6    from (0:inf);
-    parameter real out_low          = 0.1      from (-inf:inf);
-    parameter real out_high         = 1.2      from (-inf:inf);
-    parameter real noise_white      = 33e-9    from [0:inf);
-    parameter real noise_flicker    = 2.3e-13  from [0:inf);
+    parameter real ota_gain         = 3.0e4    from (0:inf);    // V/V, at DC
+    parameter real ota_gbw          = 1.7e6    from (0:inf);    // Hz
+    parameter real out_low          = 0.1      from (-inf:inf); // V, swing ends at out
+    parameter real out_high         = 1.2      from (-inf:inf); // V
+    parameter real noise_white      = 33e-9    from [0:inf);    // V/rtHz, at the input
+    parameter real noise_flicker    = 2.3e-13  from [0:inf);    // V^2, density times f
 
     // buffer into the ADC load
-    parameter real buf_gain         = 0.9      from (0:inf);
-    parameter real buf_bandwidth    = 1e6      from (0:inf);
-    parameter real c_load           = 5e-12    from (0:inf);
+    parameter real buf_gain         = 0.9      from (0:inf);    // V/V
+    parameter real buf_bandwidth    = 1e6      from (0:inf);    // Hz, into c_load
+    parameter real c_load           = 5e-12    from (0:inf);    // F
 
     // ------------------------------------------------------------------
     // Internal quantities
