@@ -421,7 +421,8 @@ the step, out is back within 5 mV of vcm 0.050 s after the step, and the
 falling settle edge then kicks it by 6.9 mV for a moment, so the printed
 recovery_s reads 0.5 s. With settle held low, out stays at the rail,
 0.85 V above vcm, and recovers only after 53 s, because vp and vn then
-move at about I_sat / Cin.
+move at about I_sat / Cin. Section 10 gives the same step inside the
+ECG record, on the model and on the extracted channel.
 
 7. Pseudo-resistor and replica
 ==============================
