@@ -15,7 +15,7 @@ for variable in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
 import numpy as np
 
 from rouse_afe.measure import MeasurementError, _by_time
-from rouse_afe.raw import RawFileError, plot_holding
+from rouse_afe.raw import RawFileError, vectors
 
 # Angle (rad), amplitude and width (rad) of each wave at 60 beats a minute,
 # from Table 1 of "A Dynamical Model for Generating Synthetic
@@ -324,11 +324,6 @@ def compare_records(time_a, record_a, time_b, record_b):
 # ------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------
-
-def vectors(path, *names):
-    plot = plot_holding(path, *names)
-    return [plot.vector(name) for name in names]
-
 
 def command_sources(options):
     time, ecg, beats = synthetic_ecg()

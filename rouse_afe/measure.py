@@ -12,6 +12,10 @@ class MeasurementError(ValueError):
     pass
 
 
+class NotSettled(MeasurementError):
+    """The signal is still outside its band at the end of the record."""
+
+
 # ------------------------------------------------------------------
 # Input checks
 # ------------------------------------------------------------------
@@ -282,7 +286,7 @@ def settling_time(time, signal, target, tolerance, start=None):
         return float(time[0])
     last = outside[-1]
     if last == time.size - 1:
-        raise MeasurementError(f"never settles within {tolerance:g}, error "
+        raise NotSettled(f"never settles within {tolerance:g}, error "
                                f"{error[-1]:g} at the end of the record")
 
     fraction = (error[last] - tolerance) / (error[last] - error[last + 1])

@@ -14,17 +14,15 @@ import numpy as np
 
 from rouse_afe import ecg, measure, post
 from rouse_afe.merge import NetlistError, spice_number
-from rouse_afe.raw import plot_holding
+from rouse_afe.raw import vectors
 
-ROOT       = Path(__file__).resolve().parent.parent
-F_MID      = 40.0                                  # Hz, mid-band reference
-NOISE_BAND = (0.5, 1000.0)                         # Hz
-C_LOAD     = 5e-12                                 # F, ADC load of buf_load
-MIM        = "sky130_fd_pr__cap_mim_m3_1"
-FIGURE     = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S*)", re.I)
-FAILURES   = re.compile(r"^\s*error\b|timestep too small|simulation\(s\) aborted|"
-                        r"\bfailed!?\s*$|not available or has zero length|no such variable",
-                        re.I | re.M)
+ROOT     = Path(__file__).resolve().parent.parent
+C_LOAD   = 5e-12                                 # F, ADC load of buf_load
+MIM      = "sky130_fd_pr__cap_mim_m3_1"
+FIGURE   = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S*)", re.I)
+FAILURES = re.compile(r"^\s*error\b|timestep too small|simulation\(s\) aborted|"
+                      r"\bfailed!?\s*$|not available or has zero length|no such variable",
+                      re.I | re.M)
 
 # Block benches that feed the model, and the figures each must print
 BLOCKS = {
@@ -302,7 +300,7 @@ def simulate(deck, minutes=20):
     found = FAILURES.search(text)
     if found:
         raise ModelError(f"{deck}: {found.group(0).strip()!r}, see {log}")
-    if re.search(r"transient\s+op(erating\s+point)?\s+started|starting\s+transient\s+op", text, re.I):
+    if post.TRANSIENT_OP.search(text):
         raise ModelError(f"{deck}: the operating point fell back to a transient one")
     return text
 
@@ -348,15 +346,6 @@ class Corner:
         return values
 
 
-def band(raw):
-    plot = plot_holding(raw, "frequency", "v(out)", "v(ep)", "v(en)")
-    freq = plot.vector("frequency")
-    with np.errstate(divide="ignore", invalid="ignore"):
-        response = plot.vector("v(out)") / (plot.vector("v(ep)") - plot.vector("v(en)"))
-    f_hp, f_lp = measure.band_edges(freq, response, F_MID)
-    return measure.gain_db(freq, response, F_MID), f_hp, f_lp
-
-
 # ------------------------------------------------------------------
 # Benches
 # ------------------------------------------------------------------
@@ -367,16 +356,15 @@ def bench_model(options):
 
     deck = corner.model_deck("model_ac", deck_body(ROOT / "benches" / "model" / "ac.sp"))
     simulate(deck)
-    gain, f_hp, f_lp = band(deck.with_name("ac.raw"))
-    plot = plot_holding(deck.with_name("noise.raw"), "frequency", "onoise_spectrum")
-    noise = measure.integrated_noise(plot.vector("frequency"), plot.vector("onoise_spectrum"),
-                                     *NOISE_BAND) / 10 ** (gain / 20)
+    gain, f_hp, f_lp = post.band(deck.with_name("ac.raw"))
+    freq, density = vectors(deck.with_name("noise.raw"), "frequency", "onoise_spectrum")
+    noise = measure.integrated_noise(freq, density, *post.NOISE_BAND) / 10 ** (gain / 20)
 
     deck = write_deck(corner.folder / "channel_ac", "ac on the channel",
                       [corner.header, corner.netlist],
                       channel_definition() + deck_body(ROOT / "benches" / "ac.sp"))
     simulate(deck)
-    _, f_hp_channel, _ = band(deck.with_name("ac.raw"))
+    _, f_hp_channel, _ = post.band(deck.with_name("ac.raw"))
 
     return [("fhp_error_pct",   hp_error_pct(f_hp, f_hp_channel)),
             ("fhp_hz",          f_hp),
@@ -389,12 +377,12 @@ def bench_model(options):
 
 # The record's runs: electrode offset from the start or as a step at
 # STEP_AT, and settle raised for SETTLE_FOR at the step or held low
-STEP_AT    = 1.0                                 # s
-SETTLE_FOR = 0.5                                 # s
-EDGE       = 1e-4                                # s, settle and offset edges
-SLICE      = (0.5, 1.5)                          # s, the extracted channel's part
+STEP_AT      = 1.0                               # s
+SETTLE_FOR   = 0.5                               # s
+EDGE         = 1e-4                              # s, settle and offset edges
+SLICE        = (0.5, 1.5)                        # s, the extracted channel's part
 SLICE_CORNER = "tt"
-RAIL       = 0.06                                  # s after the step, leaving the rail
+RAIL         = 0.06                              # s after the step, leaving the rail
 RUNS = {
     "start":  {"offset_at": None,    "settle": False},
     "settle": {"offset_at": STEP_AT, "settle": True},
@@ -435,21 +423,19 @@ def record_figures(name, raw, beats_file, values, reference=None, step_at=None):
     without the step (reference, a raw file), so the waves cancel and every
     sample counts.
     """
-    time, out, ep, en = ecg.vectors(raw, "time", "v(out)", "v(ep)", "v(en)")
+    time, out, ep, en = vectors(raw, "time", "v(out)", "v(ep)", "v(en)")
     beats = ecg.read_beats(beats_file)
     low, high = values["out_low"], values["out_high"]
     figures = [(f"{name}_r_gain_db", ecg.r_wave_gain_db(time, out, ep, en, beats, low, high))]
     if reference is not None:
-        time_reference, out_reference = ecg.vectors(reference, "time", "v(out)")
+        time_reference, out_reference = vectors(reference, "time", "v(out)")
         difference = np.real(out) - np.interp(np.real(time), np.real(time_reference),
                                                np.real(out_reference))
         try:
             settled = measure.settling_time(np.real(time), difference, np.zeros_like(difference),
                                             ecg.BASELINE_BAND, start=step_at)
             figures.append((f"{name}_return_s", settled - step_at))
-        except measure.MeasurementError as error:
-            if "never settles" not in str(error):
-                raise
+        except measure.NotSettled:
             print(f"{name}: the baseline is not back within 5 mV by the end of the record")
     figures.append((f"{name}_near_end_s", ecg.longest_near_swing_end_s(time, out, low, high)))
     return figures
@@ -481,8 +467,8 @@ def bench_ecg(options):
                                     channel_definition() + deck_body(ROOT / "benches" / "ecg.sp"),
                                     [corner.header, corner.netlist], record, STEP_AT,
                                     STEP_AT - start, start, stop)
-        time_model, out_model = ecg.vectors(model_raw, "time", "v(out)")
-        time_channel, out_channel = ecg.vectors(channel_raw, "time", "v(out)")
+        time_model, out_model = vectors(model_raw, "time", "v(out)")
+        time_channel, out_channel = vectors(channel_raw, "time", "v(out)")
         largest, rms = ecg.compare_records(time_model, out_model, time_channel, out_channel)
         figures += [("slice_max_diff_mv", 1e3 * largest), ("slice_rms_diff_mv", 1e3 * rms)]
 

@@ -12,18 +12,13 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from rouse_afe import measure
-from rouse_afe.raw import plot_holding
+from rouse_afe.raw import vectors
 
 CORNERS    = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 STYLE      = {"figsize": (6.0, 3.6), "dpi": 110}
 THD_FREQ   = 10.0                     # Hz, as the thd bench's post step
 THD_CYCLES = 4
 HARMONICS  = 10
-
-
-def vectors(path, *names):
-    plot = plot_holding(path, *names)
-    return [plot.vector(name) for name in names]
 
 
 def core_netlist(*folders):

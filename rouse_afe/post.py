@@ -15,7 +15,7 @@ for variable in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
 import numpy as np
 
 from rouse_afe import measure
-from rouse_afe.raw import RawFileError, plot_holding
+from rouse_afe.raw import RawFileError, plot_holding, vectors
 
 F_MID      = 40.0                     # Hz, mid-band reference
 F_PSRR     = 100.0                    # Hz
@@ -50,8 +50,7 @@ def check_operating_point():
 
 def load(file_name, *names):
     """Vectors `names` from the one plot of a raw file that holds them."""
-    plot = plot_holding(run_folder() / file_name, *names)
-    return [plot.vector(name) for name in names]
+    return vectors(run_folder() / file_name, *names)
 
 
 def differential_response(file_name):
@@ -64,10 +63,16 @@ def differential_response(file_name):
 # Testbenches
 # ------------------------------------------------------------------
 
-def bench_ac(options):
-    freq, response = differential_response("ac.raw")
+def band(file_name):
+    """Gain at F_MID and both corners of the differential response in a raw file."""
+    freq, response = differential_response(file_name)
     f_hp, f_lp = measure.band_edges(freq, response, F_MID)
-    return [("gain_db", measure.gain_db(freq, response, F_MID)),
+    return measure.gain_db(freq, response, F_MID), f_hp, f_lp
+
+
+def bench_ac(options):
+    gain, f_hp, f_lp = band("ac.raw")
+    return [("gain_db", gain),
             ("fhp_hz",  f_hp),
             ("flp_hz",  f_lp)]
 

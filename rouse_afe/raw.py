@@ -95,6 +95,12 @@ def plot_holding(path, *names):
     return find_plot(read_raw(path), *names, source=str(path))
 
 
+def vectors(path, *names):
+    """Vectors `names`, in order, from the one plot at `path` that holds them."""
+    plot = plot_holding(path, *names)
+    return [plot.vector(name) for name in names]
+
+
 # ------------------------------------------------------------------
 # Reader
 # ------------------------------------------------------------------

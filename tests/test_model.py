@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from conftest import CASES, ROOT, bandpass, exact_edges, write_ascii_raw
-from rouse_afe import ecg, model
+from rouse_afe import ecg, model, post
 from rouse_afe.model import ModelError
 
 NETLIST = (CASES / "model_caps.spice").read_text()
@@ -530,7 +530,7 @@ def test_band_of_differential_drive(tmp_path):
     write_ascii_raw(raw, "AC Analysis", {"frequency": freq + 0j, "v(out)": out,
                                          "v(ep)": ep + 0j, "v(en)": en + 0j})
 
-    gain, f_hp, f_lp = model.band(raw)
+    gain, f_hp, f_lp = post.band(raw)
     low, high = exact_edges(100, 0.3, 200.0)
     assert gain == close(20 * math.log10(abs(bandpass(40.0, 100, 0.3, 200.0))), abs=1e-3)
     assert f_hp == close(low, rel=2e-3)
