@@ -6,6 +6,9 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 
 HALF_POWER_DB = 10 * np.log10(2)      # 3.0103 dB
+BOLTZMANN     = 1.380649e-23          # J/K
+CHARGE        = 1.602176634e-19       # C
+ZERO_CELSIUS  = 273.15                # K
 
 
 class MeasurementError(ValueError):
@@ -187,6 +190,39 @@ def _segment_areas(freq, power):
     return np.where(positive, power_law, linear)
 
 
+def noise_without(total, *parts):
+    """RMS of total with the uncorrelated parts taken out in power."""
+    values = np.array([total, *parts], dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(values < 0):
+        raise MeasurementError("noise figures must be finite and non-negative")
+    rest = total ** 2 - np.sum(values[1:] ** 2)
+    if rest <= 0:
+        raise MeasurementError(f"the parts ({', '.join(f'{part:.4g}' for part in parts)}) "
+                               f"hold all of the total noise {total:.4g}")
+    return float(np.sqrt(rest))
+
+
+def noise_efficiency_factor(noise_rms, current, celsius, bandwidth):
+    """NEF of an input-referred noise in Vrms over bandwidth, at current in A.
+
+    The noise is compared with that of one bipolar transistor carrying the
+    whole current, sqrt(pi UT 4kT BW / (2 I)).
+    """
+    if not (np.isfinite(noise_rms) and noise_rms > 0):
+        raise MeasurementError(f"input noise {noise_rms:g} V is not positive")
+    if not (np.isfinite(current) and current > 0):
+        raise MeasurementError(f"supply current {current:g} A is not positive")
+    if not (np.isfinite(bandwidth) and bandwidth > 0):
+        raise MeasurementError(f"bandwidth {bandwidth:g} Hz is not positive")
+    kelvin = celsius + ZERO_CELSIUS
+    if not (np.isfinite(kelvin) and kelvin > 0):
+        raise MeasurementError(f"temperature {celsius:g} C is below absolute zero")
+
+    thermal = BOLTZMANN * kelvin
+    ut = thermal / CHARGE
+    return float(noise_rms * np.sqrt(2 * current / (np.pi * ut * 4 * thermal * bandwidth)))
+
+
 # ------------------------------------------------------------------
 # Sine records
 # ------------------------------------------------------------------
@@ -319,6 +355,85 @@ def step_response(time, signal, start, stop, band=0.01):
     overshoot = max(0.0, float(np.max((values - final) * np.sign(step)))) / abs(step)
     settled = settling_time(span, values, final, band * abs(step))
     return step, overshoot, settled - start
+
+
+def crossings(time, signal, level, direction):
+    """Times at which signal passes level, rising (direction +1) or falling (-1)."""
+    if direction not in (1, -1):
+        raise MeasurementError("direction must be +1 or -1")
+    time, signal = _by_time(time, signal)
+    above = (signal - level) * direction > 0
+    index = np.flatnonzero(~above[:-1] & above[1:])
+    before, after = signal[index], signal[index + 1]
+    fraction = (level - before) / (after - before)
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def largest_excursion(time, signal, reference, start, stop=None):
+    """Signed deviation of largest size from reference over start .. stop."""
+    time, signal = _by_time(time, signal)
+    stop = time[-1] if stop is None else stop
+    start = _inside(start, time[0], time[-1], "excursion start")
+    stop = _inside(stop, time[0], time[-1], "excursion stop")
+    if not start < stop:
+        raise MeasurementError("excursion window is empty")
+    deviation = _window(time, signal, start, stop) - reference
+    return float(deviation[np.argmax(np.abs(deviation))])
+
+
+def _window(time, values, start, stop):
+    inside = (time > start) & (time < stop)
+    return np.concatenate(([np.interp(start, time, values)], values[inside],
+                           [np.interp(stop, time, values)]))
+
+
+# ------------------------------------------------------------------
+# Sampled records
+# ------------------------------------------------------------------
+
+def switch_windows(time, gate, on=0.5, off=0.9):
+    """Each closing of a switch driven by gate, as the times it closes and opens.
+
+    The switch closes when gate rises through the fraction `on` of its
+    swing, and starts to open when gate falls back through `off`.
+    """
+    if not (0 < on < 1 and 0 < off < 1):
+        raise MeasurementError("switch thresholds must lie inside the gate swing")
+    time, gate = _by_time(time, gate)
+    low, high = float(np.min(gate)), float(np.max(gate))
+    if not high - low > 0:
+        raise MeasurementError("switch gate never moves")
+
+    closes = crossings(time, gate, low + on * (high - low), 1)
+    opens = crossings(time, gate, low + off * (high - low), -1)
+    windows = []
+    for close in closes:
+        later = opens[opens > close]
+        if later.size == 0:
+            raise MeasurementError(f"the record ends while the switch closed at {close:g} s "
+                                   f"is still closed")
+        windows.append((float(close), float(later[0])))
+    if not windows:
+        raise MeasurementError("switch never closes in the record")
+    return windows
+
+
+def acquisition_time(time, sampled, rest, tolerance, close, opens):
+    """Time from close until sampled stays within tolerance of rest before opens."""
+    time, sampled = _by_time(time, sampled)
+    close = _inside(close, time[0], time[-1], "switch close")
+    opens = _inside(opens, time[0], time[-1], "switch open")
+    if not close < opens:
+        raise MeasurementError("switch opens before it closes")
+    inside = (time > close) & (time < opens)
+    span = np.concatenate(([close], time[inside], [opens]))
+    try:
+        settled = settling_time(span, _window(time, sampled, close, opens), rest, tolerance)
+    except NotSettled:
+        error = np.interp(opens, time, sampled) - rest
+        raise NotSettled(f"sample taken at {close:g} s is {1e3 * error:.3g} mV from rest "
+                         f"when its switch opens, outside {1e3 * tolerance:g} mV") from None
+    return settled - close
 
 
 def window_mean(time, values, start=None, stop=None):

@@ -191,6 +191,68 @@ def test_negative_density_raises():
 
 
 # ------------------------------------------------------------------
+# Noise efficiency factor
+# ------------------------------------------------------------------
+
+BOLTZMANN = 1.380649e-23
+CHARGE    = 1.602176634e-19
+
+
+def bipolar_noise(current, celsius, bandwidth):
+    """Input noise of one bipolar transistor at current, which has NEF 1."""
+    kelvin = celsius + 273.15
+    thermal = BOLTZMANN * kelvin
+    return np.sqrt(np.pi * thermal / CHARGE * 4 * thermal * bandwidth / (2 * current))
+
+
+@pytest.mark.parametrize("scale", [1.0, 2.0, 5.4])
+@pytest.mark.parametrize("celsius", [0.0, 27.0, 70.0])
+def test_nef_against_one_bipolar(scale, celsius):
+    noise = scale * bipolar_noise(6e-6, celsius, 999.5)
+    assert measure.noise_efficiency_factor(noise, 6e-6, celsius, 999.5) == pytest.approx(
+        scale, rel=1e-12)
+
+
+def test_nef_published_figure():
+    # 2.2 uVrms over 0.025 Hz .. 7.2 kHz at 16 uA and 300 K, given as NEF 4.0
+    # in the table of measured performance of "A Low-Power Low-Noise CMOS
+    # Amplifier for Neural Recording Applications" (IEEE JSSC, 2003)
+    nef = measure.noise_efficiency_factor(2.2e-6, 16e-6, 26.85, 7.2e3 - 0.025)
+    assert nef == pytest.approx(4.0, abs=0.05)
+
+
+def test_nef_grows_with_current():
+    low = measure.noise_efficiency_factor(2e-6, 4e-6, 27.0, 999.5)
+    high = measure.noise_efficiency_factor(2e-6, 16e-6, 27.0, 999.5)
+    assert high / low == pytest.approx(2.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("noise, current, celsius, bandwidth, message", [
+    (0.0,     6e-6,  27.0,    999.5, "input noise"),
+    (2e-6,    -6e-6, 27.0,    999.5, "supply current"),
+    (2e-6,    6e-6,  27.0,    0.0,   "bandwidth"),
+    (2e-6,    6e-6,  -300.0,  999.5, "absolute zero"),
+    (np.nan,  6e-6,  27.0,    999.5, "input noise"),
+])
+def test_nef_refuses_bad_input(noise, current, celsius, bandwidth, message):
+    with pytest.raises(MeasurementError, match=message):
+        measure.noise_efficiency_factor(noise, current, celsius, bandwidth)
+
+
+@pytest.mark.parametrize("parts", [(3.0,), (1.0, 2.0), (2.0, 1.0)])
+def test_noise_without_parts(parts):
+    total = np.sqrt(16.0 + np.sum(np.square(parts)))
+    assert measure.noise_without(total, *parts) == pytest.approx(4.0, rel=1e-12)
+
+
+def test_noise_without_everything_raises():
+    with pytest.raises(MeasurementError, match="hold all"):
+        measure.noise_without(2.0, 1.5, 1.5)
+    with pytest.raises(MeasurementError, match="non-negative"):
+        measure.noise_without(2.0, -0.5)
+
+
+# ------------------------------------------------------------------
 # Sine fit and THD
 # ------------------------------------------------------------------
 
@@ -558,3 +620,83 @@ def test_empty_window_raises():
         measure.mean_power(time, np.ones(11), -np.ones(11), 0.5, 0.5)
     with pytest.raises(MeasurementError, match="outside"):
         measure.mean_power(time, np.ones(11), -np.ones(11), 0.5, 1.5)
+
+
+# ------------------------------------------------------------------
+# Edges and excursions
+# ------------------------------------------------------------------
+
+def test_crossings_by_direction():
+    time = np.linspace(0, 4.0, 401)
+    signal = np.sin(np.pi * time / 2)          # rises through 0.5 at 1/3, falls at 5/3
+    assert measure.crossings(time, signal, 0.5, 1) == pytest.approx([1 / 3], abs=1e-4)
+    assert measure.crossings(time, signal, 0.5, -1) == pytest.approx([5 / 3], abs=1e-4)
+    assert measure.crossings(time, signal, 1.5, 1).size == 0
+    with pytest.raises(MeasurementError):
+        measure.crossings(time, signal, 0.5, 0)
+
+
+@pytest.mark.parametrize("first, second", [(0.3e-3, -0.4e-3), (-0.4e-3, 0.3e-3)])
+def test_largest_excursion_keeps_its_sign(first, second):
+    time = np.linspace(0, 1.0, 1001)
+    signal = 0.5 + np.interp(time, [0, 0.2, 0.3, 0.4, 0.6, 0.7, 0.8, 1.0],
+                             [0, 0, first, 0, 0, second, 0, 0])
+    excursion = measure.largest_excursion(time, signal, 0.5, 0.1)
+    assert excursion == pytest.approx(second if abs(second) > abs(first) else first, rel=1e-9)
+    assert measure.largest_excursion(time, signal, 0.5, 0.1, 0.5) == pytest.approx(first)
+    with pytest.raises(MeasurementError, match="outside"):
+        measure.largest_excursion(time, signal, 0.5, 1.5)
+
+
+# ------------------------------------------------------------------
+# Sampling switch
+# ------------------------------------------------------------------
+
+def gate_record(edges, stop=1e-3, swing=1.8):
+    """A gate high between each pair of edges, with 10 ns ramps."""
+    time = np.unique(np.concatenate([np.linspace(0, stop, 10001)]
+                                    + [edge + np.linspace(-20e-9, 20e-9, 41)
+                                       for pair in edges for edge in pair]))
+    gate = np.zeros(time.size)
+    for close, opens in edges:
+        gate += np.interp(time, [close - 5e-9, close + 5e-9, opens - 5e-9, opens + 5e-9],
+                          [0, swing, swing, 0], left=0, right=0)
+    return time, gate
+
+
+def test_switch_windows():
+    edges = [(20e-6, 120e-6), (270e-6, 370e-6)]
+    time, gate = gate_record(edges)
+    windows = measure.switch_windows(time, gate)
+    assert len(windows) == 2
+    for (close, opens), (rise, fall) in zip(windows, edges):
+        assert close == pytest.approx(rise, abs=1e-10)
+        assert opens == pytest.approx(fall - 4e-9, abs=1e-10)
+
+
+def test_switch_windows_refusals():
+    time, gate = gate_record([(20e-6, 120e-6)])
+    with pytest.raises(MeasurementError, match="never moves"):
+        measure.switch_windows(time, 0 * gate)
+    with pytest.raises(MeasurementError, match="still closed"):
+        measure.switch_windows(time[time < 100e-6], gate[time < 100e-6])
+    with pytest.raises(MeasurementError, match="never closes"):
+        measure.switch_windows(time, np.where(time < 1e-4, 1.8, 0.0))
+
+
+@pytest.mark.parametrize("tau", [2e-6, 5e-6])
+def test_acquisition_time(tau):
+    time = np.linspace(0, 200e-6, 200001)
+    close, opens = 20e-6, 120e-6
+    sampled = np.where(time < close, 0.0, 0.5 * (1 - np.exp(-(time - close) / tau)))
+    acquired = measure.acquisition_time(time, sampled, 0.5, 0.2e-3, close, opens)
+    assert acquired == pytest.approx(tau * np.log(0.5 / 0.2e-3), rel=1e-4)
+
+
+def test_acquisition_outside_band_raises():
+    time = np.linspace(0, 200e-6, 2001)
+    sampled = np.full(time.size, 0.5005)
+    with pytest.raises(measure.NotSettled, match="0.5 mV from rest"):
+        measure.acquisition_time(time, sampled, 0.5, 0.2e-3, 20e-6, 120e-6)
+    with pytest.raises(MeasurementError, match="opens before"):
+        measure.acquisition_time(time, sampled, 0.5, 0.2e-3, 120e-6, 20e-6)
