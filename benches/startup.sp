@@ -1,4 +1,4 @@
-* startup.sp -- cold power-up with settle raised for 0.5 s
+* startup.sp -- cold power-up with settle raised, then released
 * ------------------------------------------------------------------
 
 .include spice/afe_channel.spice
@@ -8,12 +8,16 @@
 * ------------------------------------------------------------------
 * Every node and capacitor starts at 0 V (uic), so vp and vn begin
 * discharged, as in a real power-up, and not at the operating point.
-.param tramp   = 100u                    $ supply and reference ramp
-.param trelease = 0.5                    $ settle falls
-.param tedge   = 1u
-.param tstop   = 2.0                     $ three high-pass time constants after release
-.param tmax    = 1m
-.param boost   = 1                       $ 0 holds settle low
+* settle falls at trelease, about twice the slowest corner's settling
+* of vp to 5 mV (0.13 s). The record then runs long enough for the
+* boost's release to finish and out to return.
+.param tramp    = 100u                   $ supply and reference ramp
+.param trelease = 0.25                   $ settle falls
+.param tafter   = 50m                    $ record kept after the release
+.param tedge    = 1u
+.param tstop    = {trelease+tafter}
+.param tmax     = 100u
+.param boost    = 1                      $ 0 holds settle low
 
 * ------------------------------------------------------------------
 * Supplies and references
@@ -43,10 +47,10 @@ cload   out     0       5p
 .tran {tmax} {tstop} 0 {tmax} uic
 
 .control
-save v(out) v(vcm) v(xdut.xcore.vp) v(xdut.xcore.vn)
+save v(out) v(vcm) v(settle) v(xdut.xcore.vp) v(xdut.xcore.vn)
 run
 let vp = v(xdut.xcore.vp)
 let vn = v(xdut.xcore.vn)
-write startup.raw v(out) v(vcm) vp vn
+write startup.raw v(out) v(vcm) v(settle) vp vn
 .endc
 .end

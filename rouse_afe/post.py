@@ -7,6 +7,7 @@ import os
 import re
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 # Keep BLAS on one thread, because the fits are small and the machine is shared.
 for variable in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
@@ -17,9 +18,11 @@ import numpy as np
 from rouse_afe import measure
 from rouse_afe.raw import RawFileError, plot_holding, vectors
 
-F_MID      = 40.0                     # Hz, mid-band reference
-F_PSRR     = 100.0                    # Hz
-NOISE_BAND = (0.5, 1000.0)            # Hz
+F_MID         = 40.0                  # Hz, mid-band reference
+F_PSRR        = 100.0                 # Hz
+NOISE_BAND    = (0.5, 1000.0)         # Hz
+SETTLE_RAISED = 0.5                   # V, settle counts as raised above this
+RELEASE_KICK  = 1e-3                  # s, kick after the release, kept apart
 
 
 # ------------------------------------------------------------------
@@ -190,16 +193,62 @@ def bench_loop(options):
             ("ugf_hz", unity)]
 
 
+class Release(NamedTuple):
+    start:  float                     # s, settle leaves its high level
+    middle: float                     # s, settle passes half of it
+
+
+def settle_release(time, settle):
+    """The one falling edge of settle, or None if settle is never raised."""
+    high = float(np.max(settle))
+    if high < SETTLE_RAISED:
+        return None
+    starts = measure.crossings(time, settle, 0.99 * high, -1)
+    middles = measure.crossings(time, settle, 0.5 * high, -1)
+    if middles.size != 1:
+        raise measure.MeasurementError(f"settle falls {middles.size} times, expected once")
+    if settle[-1] > 0.5 * high:
+        raise measure.MeasurementError("settle rises again after its release")
+    return Release(float(starts[starts <= middles[0]][-1]), float(middles[0]))
+
+
 def bench_startup(options):
-    time, out, vcm, vp = load("startup.raw", "time", "v(out)", "v(vcm)", "v(vp)")
+    time, out, vcm, vp, settle = load("startup.raw", "time", "v(out)", "v(vcm)", "v(vp)",
+                                      "v(settle)")
+    release = settle_release(time, settle)
+    end = time[-1] if release is None else release.start
 
     # out can pass through vcm long before vp has charged, so the
     # channel counts as settled only once both stay in the band
-    settled = max(measure.settling_time(time, out, vcm, options.tol),
-                  measure.settling_time(time, vp, vcm, options.tol))
-    return [("settle_s",     settled),
-            ("out_error_mv", 1e3 * abs(out[-1] - vcm[-1])),
-            ("vp_error_mv",  1e3 * abs(vp[-1] - vcm[-1]))]
+    span = np.append(time[time < end], end)
+    settled = []
+    for name, node in (("out", out), ("vp", vp)):
+        try:
+            settled.append(measure.settling_time(span, np.interp(span, time, node),
+                                                 np.interp(span, time, vcm), options.tol))
+        except measure.NotSettled:
+            if release is None:
+                raise
+            error = np.interp(end, time, node) - np.interp(end, time, vcm)
+            raise measure.NotSettled(f"{name} is {1e3 * error:.3g} mV from vcm when settle "
+                                     f"falls at {end:g} s, outside {1e3 * options.tol:g} mV") \
+                from None
+    figures = [("settle_s", max(settled))]
+
+    # release kick, then what stays from 1 ms on
+    if release is not None:
+        reference = float(np.interp(release.start, time, out))
+        later = release.middle + RELEASE_KICK
+        if later >= time[-1]:
+            raise measure.MeasurementError(f"the record ends within {1e3 * RELEASE_KICK:g} ms "
+                                           f"of the release at {release.middle:g} s")
+        kick = measure.largest_excursion(time, out, reference, release.start, later)
+        excursion = measure.largest_excursion(time, out, reference, later)
+        figures += [("release_kick_mv",      1e3 * kick),
+                    ("release_excursion_mv", 1e3 * excursion)]
+
+    return figures + [("out_error_mv", 1e3 * abs(out[-1] - vcm[-1])),
+                      ("vp_error_mv",  1e3 * abs(vp[-1] - vcm[-1]))]
 
 
 def bench_step(options):

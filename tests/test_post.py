@@ -2,6 +2,7 @@
 # test_post.py -- post command on ngspice runs
 # ------------------------------------------------------------------
 
+import re
 import shutil
 
 import numpy as np
@@ -193,15 +194,36 @@ def test_startup(simulate):
     tau, ramp, step, tolerance = 100e-6, 1e-6, 0.9, 5e-3
     # first-order lag behind a linear ramp of length `ramp`
     lag = step * tau / ramp * (1 - np.exp(-ramp / tau))
-    release = 1e-3
-    expected = release + ramp + tau * np.log(lag / tolerance)
+    start = 1e-3
+    expected = start + ramp + tau * np.log(lag / tolerance)
 
     result = run_post("startup", simulate("startup.cir"), "--tol", "5e-3")
     printed = figures(result)
-    assert list(printed) == ["settle_s", "out_error_mv", "vp_error_mv"]
+    assert list(printed) == ["settle_s", "release_kick_mv", "release_excursion_mv",
+                             "out_error_mv", "vp_error_mv"]
     assert printed["settle_s"] == pytest.approx(expected, rel=0.01)
+    assert printed["release_kick_mv"] == pytest.approx(3.0, rel=1e-3)
+    assert printed["release_excursion_mv"] == pytest.approx(-0.4, rel=1e-3)
     assert printed["out_error_mv"] < 1e-3
     assert printed["vp_error_mv"] == pytest.approx(1.0, rel=1e-6)
+
+
+def startup_record(path, settle, out_at=0.2e-3, vp_at=0.3e-3, stop=10e-3, names=None):
+    """out and vp stepping onto vcm, settle as given against time."""
+    time = np.linspace(0, stop, int(round(stop / 1e-6)) + 1)
+    vcm = np.full(time.size, 0.5)
+    vectors = {"time": time, "v(vcm)": vcm,
+               "v(out)": np.where(time < out_at, 0.0, 0.5),
+               "v(vp)": np.where(time < vp_at, 0.3, 0.5),
+               "v(settle)": settle(time)}
+    write_ascii_raw(path / "startup.raw", "Transient Analysis",
+                    {name: values for name, values in vectors.items()
+                     if names is None or name in names})
+
+
+def released_at(moment):
+    return lambda time: np.interp(time, [0, 10e-6, moment, moment + 1e-6, 1.0],
+                                  [0, 1.8, 1.8, 0, 0])
 
 
 def test_startup_never_settles_fails(run_dir):
@@ -209,23 +231,63 @@ def test_startup_never_settles_fails(run_dir):
     vcm = np.full(time.size, 0.9)
     write_ascii_raw(run_dir / "startup.raw", "Transient Analysis", {
         "time": time, "v(out)": 0.9 * time / 2e-3, "v(vcm)": vcm,
-        "v(vp)": vcm, "v(vn)": vcm})
+        "v(vp)": vcm, "v(vn)": vcm, "v(settle)": 0 * time})
     result = run_post("startup", run_dir, "--tol", "5e-3")
     assert result.returncode != 0
     assert result.stdout == ""
     assert "never settles" in result.stderr
 
 
+def test_startup_with_settle_low(run_dir):
+    startup_record(run_dir, lambda time: 0 * time)
+    printed = figures(run_post("startup", run_dir, "--tol", "5e-3"))
+    assert list(printed) == ["settle_s", "out_error_mv", "vp_error_mv"]
+    assert printed["settle_s"] == pytest.approx(0.3e-3, abs=2e-6)
+
+
 @pytest.mark.parametrize("out_step, vp_step", [(0.2e-3, 0.6e-3), (0.6e-3, 0.2e-3)])
 def test_startup_waits_for_the_later_node(run_dir, out_step, vp_step):
-    time = np.linspace(0, 1e-3, 1001)
-    vcm = np.full(time.size, 0.5)
-    write_ascii_raw(run_dir / "startup.raw", "Transient Analysis", {
-        "time": time, "v(vcm)": vcm,
-        "v(out)": np.where(time < out_step, 0.0, 0.5),
-        "v(vp)": np.where(time < vp_step, 0.3, 0.5)})
+    startup_record(run_dir, released_at(5e-3), out_step, vp_step)
     printed = figures(run_post("startup", run_dir, "--tol", "5e-3"))
     assert printed["settle_s"] == pytest.approx(max(out_step, vp_step), abs=2e-6)
+
+
+def test_startup_unsettled_at_release_fails(run_dir):
+    startup_record(run_dir, released_at(2e-3), vp_at=3e-3)
+    result = run_post("startup", run_dir, "--tol", "5e-3")
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert re.search(r"vp is -200 mV from vcm when settle falls at 0\.002\d* s, outside 5 mV",
+                     result.stderr)
+
+
+def test_startup_release_near_record_end_fails(run_dir):
+    startup_record(run_dir, released_at(9.5e-3))
+    result = run_post("startup", run_dir, "--tol", "5e-3")
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "the record ends within 1 ms of the release" in result.stderr
+
+
+def test_startup_settle_twice_fails(run_dir):
+    def twice(time):
+        return np.where((time > 10e-6) & ((time < 4e-3) | (time > 5e-3)) & (time < 7e-3),
+                        1.8, 0.0)
+
+    startup_record(run_dir, twice)
+    result = run_post("startup", run_dir, "--tol", "5e-3")
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "settle falls 2 times" in result.stderr
+
+
+def test_startup_without_settle_fails(run_dir):
+    startup_record(run_dir, released_at(5e-3),
+                   names=["time", "v(out)", "v(vcm)", "v(vp)"])
+    result = run_post("startup", run_dir, "--tol", "5e-3")
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "v(settle)" in result.stderr
 
 
 # ------------------------------------------------------------------
