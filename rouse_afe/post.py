@@ -21,6 +21,7 @@ from rouse_afe.raw import RawFileError, plot_holding, vectors
 F_MID         = 40.0                  # Hz, mid-band reference
 F_PSRR        = 100.0                 # Hz
 NOISE_BAND    = (0.5, 1000.0)         # Hz
+ELECTRODES    = ("rep", "ren")        # source resistors in every channel bench
 SETTLE_RAISED = 0.5                   # V, settle counts as raised above this
 RELEASE_KICK  = 1e-3                  # s, kick after the release, kept apart
 
@@ -121,12 +122,36 @@ def integrated_totals(file_name):
     return float(np.real(plot.vector("onoise_total")[0])), totals
 
 
+def supply_current(file_name):
+    """Current drawn from vsup and the temperature in C, from one operating point."""
+    isup, celsius = load(file_name, "i(vsup)", "celsius")
+    if isup.size != 1 or celsius.size != 1:
+        raise measure.MeasurementError(f"{file_name}: expected one operating point, "
+                                       f"found {isup.size}")
+    # the current of a delivering source is negative in ngspice
+    return -float(np.real(isup[0])), float(np.real(celsius[0]))
+
+
 def bench_noise(options):
-    freq, density = load("noise.raw", "frequency", "onoise_spectrum")
+    freq, density, *electrodes = load("noise.raw", "frequency", "onoise_spectrum",
+                                      *(f"onoise_{name}" for name in ELECTRODES))
     vn_out = measure.integrated_noise(freq, density, *NOISE_BAND)
     gain = 10 ** (measure.gain_db(*differential_response("gain.raw"), F_MID) / 20)
+
+    # NEF of the amplifier alone, from the supply current at the same
+    # operating point and without the electrodes' own thermal noise
+    electrode_out = measure.integrated_noise(freq, np.sqrt(np.sum(np.square(electrodes), 0)),
+                                             *NOISE_BAND)
+    amplifier = measure.noise_without(vn_out, electrode_out) / gain
+    current, celsius = supply_current("supply.raw")
+    nef = measure.noise_efficiency_factor(amplifier, current, celsius,
+                                          NOISE_BAND[1] - NOISE_BAND[0])
+
     figures = [("vn_in_uvrms",  1e6 * vn_out / gain),
-               ("vn_out_uvrms", 1e6 * vn_out)]
+               ("vn_out_uvrms", 1e6 * vn_out),
+               ("vn_amp_uvrms", 1e6 * amplifier),
+               ("isup_ua",      1e6 * current),
+               ("nef",          nef)]
 
     if not options.groups:
         return figures

@@ -14,7 +14,9 @@ from conftest import CLEAN_LOG, bandpass, exact_edges, figures, run_post, write_
 from rouse_afe.raw import read_raw
 
 BOLTZMANN = 1.380649e-23
+CHARGE    = 1.602176634e-19
 KELVIN_27 = 300.15
+BAND      = 1000.0 - 0.5
 
 
 # ------------------------------------------------------------------
@@ -97,17 +99,96 @@ def test_ac_nan_fails(simulate, run_dir):
 # Other contracts
 # ------------------------------------------------------------------
 
+def nef(noise_rms, current, kelvin):
+    thermal = BOLTZMANN * kelvin
+    return noise_rms * np.sqrt(2 * current / (np.pi * thermal / CHARGE * 4 * thermal * BAND))
+
+
 def test_noise(simulate):
     printed = figures(run_post("noise", simulate("noise_bandpass.cir")))
     density = 4 * BOLTZMANN * KELVIN_27 * 10e3
     band_power, _ = quad(lambda f: density * abs(bandpass(f, 100, 1.0, 200.0)) ** 2,
                          0.5, 1000.0, limit=200)
-    vn_out = np.sqrt(band_power)
-    vn_in = vn_out / abs(bandpass(40.0, 100, 1.0, 200.0))
+    mid_band = abs(bandpass(40.0, 100, 1.0, 200.0))
+    vn_out = np.sqrt(3 * band_power)
+    vn_amp = np.sqrt(band_power) / mid_band
 
-    assert list(printed) == ["vn_in_uvrms", "vn_out_uvrms"]
+    assert list(printed) == ["vn_in_uvrms", "vn_out_uvrms", "vn_amp_uvrms", "isup_ua", "nef"]
     assert printed["vn_out_uvrms"] == pytest.approx(1e6 * vn_out, rel=0.01)
-    assert printed["vn_in_uvrms"] == pytest.approx(1e6 * vn_in, rel=0.01)
+    assert printed["vn_in_uvrms"] == pytest.approx(1e6 * vn_out / mid_band, rel=0.01)
+    assert printed["vn_amp_uvrms"] == pytest.approx(1e6 * vn_amp, rel=0.01)
+    assert printed["isup_ua"] == pytest.approx(6.0, rel=1e-6)
+    assert printed["nef"] == pytest.approx(nef(vn_amp, 6e-6, KELVIN_27), rel=0.01)
+
+
+def test_noise_nef_at_70_c(simulate):
+    # white amplifier noise sqrt(4kT R BW) gives NEF = sqrt(2 I R / (pi UT))
+    printed = figures(run_post("noise", simulate("noise_nef.cir")))
+    kelvin = 343.15
+    unit = np.sqrt(4 * BOLTZMANN * kelvin * 10e3 * BAND)
+    assert printed["vn_in_uvrms"] == pytest.approx(1e6 * unit * np.sqrt(6), rel=1e-3)
+    assert printed["vn_amp_uvrms"] == pytest.approx(1e6 * unit * 2, rel=1e-3)
+    assert printed["isup_ua"] == pytest.approx(6.0, rel=1e-6)
+    assert printed["nef"] == pytest.approx(
+        np.sqrt(2 * 6e-6 * 40e3 / (np.pi * BOLTZMANN * kelvin / CHARGE)), rel=1e-3)
+
+
+def noise_nef_folder(simulate, folder):
+    for record in simulate("noise_nef.cir").glob("*.raw"):
+        shutil.copy(record, folder)
+    return folder
+
+
+def test_noise_without_supply_fails(simulate, run_dir):
+    (noise_nef_folder(simulate, run_dir) / "supply.raw").unlink()
+    result = run_post("noise", run_dir)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "supply.raw: no such raw file" in result.stderr
+
+
+def test_noise_without_temperature_fails(simulate, run_dir):
+    noise_nef_folder(simulate, run_dir)
+    write_ascii_raw(run_dir / "supply.raw", "Operating Point", {"i(vsup)": [-6e-6]})
+    result = run_post("noise", run_dir)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "no plot holds i(vsup), celsius" in result.stderr
+
+
+@pytest.mark.parametrize("current", [6e-6, 0.0])
+def test_noise_supply_delivered_or_refused(simulate, run_dir, current):
+    noise_nef_folder(simulate, run_dir)
+    write_ascii_raw(run_dir / "supply.raw", "Operating Point",
+                    {"i(vsup)": [current], "celsius": [70.0]})
+    result = run_post("noise", run_dir)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert f"supply current {-current:g} A is not positive" in result.stderr
+
+
+def test_noise_without_electrode_density_fails(simulate, run_dir):
+    noise_nef_folder(simulate, run_dir)
+    plot = read_raw(run_dir / "noise.raw")[0]
+    write_ascii_raw(run_dir / "noise.raw", "Noise Spectral Density Curves",
+                    {name: np.real(values) for name, values in plot.vectors.items()
+                     if name != "onoise_ren"})
+    result = run_post("noise", run_dir)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "onoise_ren" in result.stderr
+
+
+def test_noise_electrodes_above_total_fails(simulate, run_dir):
+    noise_nef_folder(simulate, run_dir)
+    plot = read_raw(run_dir / "noise.raw")[0]
+    vectors = {name: np.real(values) for name, values in plot.vectors.items()}
+    vectors["onoise_rep"] = vectors["onoise_spectrum"]
+    write_ascii_raw(run_dir / "noise.raw", "Noise Spectral Density Curves", vectors)
+    result = run_post("noise", run_dir)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "hold all of the total noise" in result.stderr
 
 
 def test_noise_without_gain_fails(simulate, run_dir):
@@ -356,11 +437,12 @@ def test_noise_group_split(simulate):
     unit = np.sqrt(4 * BOLTZMANN * KELVIN_27 * 10e3 * (1000.0 - 0.5))
     groups = {"pair": 5.0, "load": 2.0, "pseudo": 0.5, "electrodes": np.sqrt(2), "rest": 1.5}
 
-    assert list(printed) == ["vn_in_uvrms", "vn_out_uvrms",
+    assert list(printed) == ["vn_in_uvrms", "vn_out_uvrms", "vn_amp_uvrms", "isup_ua", "nef",
                              *[f"vn_{group}_uvrms" for group in groups]]
     assert len(result.stdout.splitlines()) == len(printed)
     assert printed["vn_in_uvrms"] == pytest.approx(1e6 * unit * np.sqrt(33.5), rel=1e-3)
     assert printed["vn_out_uvrms"] == pytest.approx(1e8 * unit * np.sqrt(33.5), rel=1e-3)
+    assert printed["vn_amp_uvrms"] == pytest.approx(1e6 * unit * np.sqrt(31.5), rel=1e-3)
     for group, amplitude in groups.items():
         assert printed[f"vn_{group}_uvrms"] == pytest.approx(1e6 * unit * amplitude, rel=1e-3)
 
@@ -368,7 +450,7 @@ def test_noise_group_split(simulate):
 def noise_group_folder(simulate, folder, edit):
     """The noise_groups.cir run with its integrated totals passed through `edit`."""
     source = simulate("noise_groups.cir")
-    for name in ("noise.raw", "gain.raw"):
+    for name in ("noise.raw", "gain.raw", "supply.raw"):
         shutil.copy(source / name, folder)
     plot = read_raw(source / "noise_total.raw")[0]
     vectors = {name: np.real(values) for name, values in plot.vectors.items()}

@@ -7,6 +7,9 @@ resistor noise from named blocks into a flat gain of 100
 * falls in one group of the noise split. Input-referred densities, in
 * units of sqrt(4kT 10k): rep 1, ren 1, xm1 3, xm2 4, xm3a 2, xmfa 0.5
 * and xm5 1.5, so the groups read sqrt(2), 5, 2, 0.5 and rest 1.5.
+* The supply draws 6 uA.
+.temp 27
+
 .subckt leaf node
 r1 node 0 10k
 .ends
@@ -47,17 +50,23 @@ xdut pair1 pair2 load feedback buffer channel
 Bout out 0 v = 100 * (v(inp) - v(inn) + 3 * v(pair1) + 4 * v(pair2)
 + + 2 * v(load) + 0.5 * v(feedback) + 1.5 * v(buffer))
 
+vsup vdd 0 1.8
+rsup vdd 0 300k noisy=0
+
 .control
 alter vep ac = 1
 alter ven ac = 0
 noise v(out) vep dec 20 0.4 1.25k 1
 setplot noise1
-write noise.raw onoise_spectrum
+write noise.raw onoise_spectrum onoise_rep onoise_ren
 setplot noise2
 write noise_total.raw all
 alter vep ac = 0.5
 alter ven ac = 0.5
 ac dec 20 10 100
 write gain.raw v(out) v(ep) v(en)
+op
+let celsius = $temp
+write supply.raw i(vsup) celsius
 .endc
 .end
