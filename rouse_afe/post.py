@@ -24,6 +24,7 @@ NOISE_BAND    = (0.5, 1000.0)         # Hz
 ELECTRODES    = ("rep", "ren")        # source resistors in every channel bench
 SETTLE_RAISED = 0.5                   # V, settle counts as raised above this
 RELEASE_KICK  = 1e-3                  # s, kick after the release, kept apart
+SAMPLE_BAND   = 0.2e-3                # V, half an LSB of 12 bits over 1.8 V
 
 
 # ------------------------------------------------------------------
@@ -276,6 +277,27 @@ def bench_startup(options):
                       ("vp_error_mv",  1e3 * abs(vp[-1] - vcm[-1]))]
 
 
+def bench_sampling(options):
+    time, out, sampled, gate = load("sampling.raw", "time", "v(out)", "v(sample)",
+                                    "v(track)")
+    windows = measure.switch_windows(time, gate)
+
+    # The run starts at the operating point, so out's rest is its first
+    # value. It holds for every sample, so one that starts before out has
+    # recovered from the last counts against it.
+    rest = float(out[0])
+    acquisition, dips, errors = [], [], []
+    for close, opens in windows:
+        acquisition.append(measure.acquisition_time(time, sampled, rest, options.tol,
+                                                    close, opens))
+        dips.append(-measure.largest_excursion(time, out, rest, close, opens))
+        errors.append(float(np.interp(opens, time, sampled)) - rest)
+
+    return [("acquisition_us",  1e6 * max(acquisition)),
+            ("out_dip_mv",      1e3 * max(dips)),
+            ("sample_error_mv", 1e3 * errors[int(np.argmax(np.abs(errors)))])]
+
+
 def bench_step(options):
     time, out, vcm = load("step.raw", "time", "v(out)", "v(vcm)")
     after = time >= options.step
@@ -312,6 +334,7 @@ BENCHES = {
     "function": bench_function,
     "loop":     bench_loop,
     "startup":  bench_startup,
+    "sampling": bench_sampling,
     "step":     bench_step,
     "replica_loop": bench_replica_loop,
     "oplog":    bench_oplog,
@@ -353,6 +376,9 @@ def parser():
         if name == "startup":
             bench.add_argument("--tol", type=float, default=5e-3,
                                help="settling band around v(vcm) in V")
+        if name == "sampling":
+            bench.add_argument("--tol", type=float, default=SAMPLE_BAND,
+                               help="acquisition band around out's rest in V")
     return top
 
 

@@ -372,6 +372,119 @@ def test_startup_without_settle_fails(run_dir):
 
 
 # ------------------------------------------------------------------
+# Sampling into a switched capacitor
+# ------------------------------------------------------------------
+
+REST     = 0.5
+PERIOD   = 250e-6
+TRACK    = 100e-6
+FIRST    = 20e-6
+SWITCHED = 10e-9
+
+
+def sampling_record(path, taus, dips, offsets, names=None, stop=None):
+    """Samples that settle exponentially onto out's rest plus an offset.
+
+    The capacitor starts each sample at 0 V and follows out with time
+    constant tau, while out dips and returns with the same tau.
+    """
+    count = len(taus)
+    stop = FIRST + (count - 1) * PERIOD + TRACK + 10e-6 if stop is None else stop
+    time = np.unique(np.concatenate((np.linspace(0, stop, 20001),
+                                     *(FIRST + k * PERIOD + np.linspace(0, 2e-6, 201)
+                                       for k in range(count)))))
+    time = time[time <= stop]
+    gate = np.zeros(time.size)
+    sample = np.zeros(time.size)
+    out = np.full(time.size, REST)
+    for k, (tau, dip, offset) in enumerate(zip(taus, dips, offsets)):
+        close = FIRST + k * PERIOD
+        opens = close + TRACK
+        gate += np.interp(time, [close - SWITCHED / 2, close + SWITCHED / 2,
+                                 opens - SWITCHED / 2, opens + SWITCHED / 2],
+                          [0, 1.8, 1.8, 0], left=0, right=0)
+        inside = (time >= close) & (time < opens + 50e-6)
+        decay = np.exp(-(time[inside] - close) / tau)
+        out[inside] -= dip * decay
+        sample[inside] = (REST + offset) * (1 - decay)
+    vectors = {"time": time, "v(out)": out, "v(sample)": sample, "v(track)": gate}
+    write_ascii_raw(path / "sampling.raw", "Transient Analysis",
+                    {name: values for name, values in vectors.items()
+                     if names is None or name in names})
+
+
+def acquisition(tau, offset, band=0.2e-3):
+    # the error runs from -REST to offset, so it enters the band from below
+    error = lambda t: offset - (REST + offset) * np.exp(-t / tau)
+    return brentq(lambda t: abs(error(t)) - band, 0, 0.9 * TRACK) if abs(offset) < band \
+        else None
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_sampling(run_dir, order):
+    taus, dips, offsets = ([3e-6, 5e-6], [0.2, 0.3], [0.1e-3, -0.15e-3])
+    sampling_record(run_dir, taus[::order], dips[::order], offsets[::order])
+    printed = figures(run_post("sampling", run_dir, "--tol", "0.2e-3"))
+    slowest = max(acquisition(tau, offset) for tau, offset in zip(taus, offsets))
+
+    assert list(printed) == ["acquisition_us", "out_dip_mv", "sample_error_mv"]
+    assert printed["acquisition_us"] == pytest.approx(1e6 * slowest, rel=2e-3)
+    assert printed["out_dip_mv"] == pytest.approx(300.0, rel=1e-3)
+    assert printed["sample_error_mv"] == pytest.approx(-0.15, rel=1e-3)
+
+
+def test_sampling_wider_band(run_dir):
+    sampling_record(run_dir, [4e-6], [0.2], [0.0])
+    printed = figures(run_post("sampling", run_dir, "--tol", "1e-3"))
+    assert printed["acquisition_us"] == pytest.approx(1e6 * 4e-6 * np.log(REST / 1e-3),
+                                                      rel=2e-3)
+
+
+def test_sampling_never_settles_fails(run_dir):
+    sampling_record(run_dir, [3e-6, 30e-6], [0.2, 0.3], [0.0, 0.0])
+    result = run_post("sampling", run_dir)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "sample taken at 0.00027 s is" in result.stderr
+    assert "outside 0.2 mV" in result.stderr
+
+
+def test_sampling_offset_outside_band_fails(run_dir):
+    sampling_record(run_dir, [3e-6], [0.2], [0.3e-3])
+    result = run_post("sampling", run_dir)
+    assert result.returncode != 0
+    assert "0.3 mV from rest when its switch opens" in result.stderr
+
+
+def test_sampling_record_ends_while_tracking_fails(run_dir):
+    sampling_record(run_dir, [3e-6, 3e-6], [0.2, 0.2], [0.0, 0.0],
+                    stop=FIRST + PERIOD + 50e-6)
+    result = run_post("sampling", run_dir)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "still closed" in result.stderr
+
+
+def test_sampling_switch_never_closes_fails(run_dir):
+    time = np.linspace(0, 1e-3, 1001)
+    write_ascii_raw(run_dir / "sampling.raw", "Transient Analysis", {
+        "time": time, "v(out)": np.full(time.size, REST), "v(sample)": 0 * time,
+        "v(track)": 0 * time})
+    result = run_post("sampling", run_dir)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "switch gate never moves" in result.stderr
+
+
+def test_sampling_without_sample_fails(run_dir):
+    sampling_record(run_dir, [3e-6], [0.2], [0.0], names=["time", "v(out)", "v(track)"])
+    result = run_post("sampling", run_dir)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "v(sample)" in result.stderr
+
+
+# ------------------------------------------------------------------
 # Every contract in an empty folder
 # ------------------------------------------------------------------
 
@@ -384,6 +497,7 @@ def test_startup_without_settle_fails(run_dir):
     ("function", ["--freq", "10"]),
     ("loop",     []),
     ("startup",  []),
+    ("sampling", []),
     ("step",     ["--step", "0.1"]),
     ("replica_loop", ["--node", "gv", "--event", "step", "1e-3", "5e-3"]),
 ])
