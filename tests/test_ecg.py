@@ -90,6 +90,50 @@ def test_isoelectric_point_is_flat_and_before_p_wave(record):
         assert np.max(signal[between]) > 0.05e-3
 
 
+# Widths at 60 beats a minute, retyped from Table 1 of the source paper
+WIDTHS_60 = {"P": 0.25, "Q": 0.10, "R": 0.10, "S": 0.10, "T": 0.40}
+
+
+@pytest.mark.parametrize("rate_bpm", [60.0, 72.0, 120.0])
+def test_wave_widths_grow_with_rate(rate_bpm):
+    _, _, widths = ecg.wave_table(rate_bpm)
+    expected = np.array(list(WIDTHS_60.values())) * np.sqrt(rate_bpm / 60.0)
+    assert widths == pytest.approx(expected, rel=1e-12)
+
+
+def r_wave_width_s(time, signal, peak):
+    """Full width of the R wave at half its height above the baseline."""
+    near = np.abs(time - peak) < 0.06
+    moments, values = time[near], signal[near]
+    top = np.argmax(values)
+    half = values[top] / 2
+    rising = np.interp(half, values[:top + 1], moments[:top + 1])
+    falling = np.interp(-half, -values[top:], moments[top:])
+    return falling - rising
+
+
+def test_r_wave_width_in_time_at_72_beats(monkeypatch):
+    # The waves' angular widths grow with sqrt(rate/60) while the cycle
+    # shrinks with the rate, so each wave is sqrt(60/72) as long as at 60.
+    # Every cycle is made the same length, so every beat has that width.
+    monkeypatch.setattr(ecg, "RR_SPREAD", 0.0)
+    rate = 72.0
+    time, signal, beats = ecg.synthetic_ecg(duration=5.0, rate_bpm=rate, step=2e-5)
+    widths = np.array([r_wave_width_s(time, signal, beat.peak) for beat in beats[1:-1]])
+
+    angles = np.array([-np.pi / 3, -np.pi / 12, 0.0, np.pi / 12, np.pi / 2])
+    amplitudes = np.array([1.2, -5.0, 30.0, -7.5, 0.75])
+    bands = np.array(list(WIDTHS_60.values())) * np.sqrt(rate / 60.0)
+    phase = np.linspace(-0.5, 0.5, 200001)
+    shape = np.sum(amplitudes * bands ** 2
+                   * np.exp(-(phase[:, None] - angles) ** 2 / (2 * bands ** 2)), axis=1)
+    cycle = 60.0 / rate
+    expected = r_wave_width_s(phase * cycle / (2 * np.pi), shape, 0.0)
+
+    assert expected == pytest.approx(0.0307, abs=2e-4)
+    assert widths == pytest.approx(np.full(widths.size, expected), rel=2e-3)
+
+
 def test_same_seed_same_record(record):
     time, signal, beats = ecg.synthetic_ecg()
     assert np.array_equal(signal, record[1])
@@ -262,6 +306,24 @@ def test_r_wave_gain_skips_railed_beats(record):
     out, ep, en = channel_output(record, grid, 100, railed)
     assert ecg.r_wave_gain_db(grid, out, ep, en, record[2], LOW, HIGH) == pytest.approx(
         40.0, abs=0.05)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_r_wave_gain_keeps_the_beat_before_a_railed_stretch(record, order):
+    # Beats 0 to 5 are linear, each with its own gain, and out rails
+    # 20 ms after the isoelectric point of beat 6, before its R peak.
+    time, signal, beats = record
+    grid = random_grid(7, 0.2e-3, 2e-3, 10.0)
+    iso = isoelectric_times(beats)
+    gains = 100 * 1.1 ** np.arange(6)[::order]
+    beat = np.clip(np.searchsorted(iso, grid, side="right") - 1, 0, gains.size - 1)
+    differential = np.interp(grid, time, signal)
+    railed = np.where(grid > iso[6] + 0.02, 2.0, 0.0)
+    out = np.clip(REST + gains[beat] * differential + railed, LOW, HIGH)
+
+    figure = ecg.r_wave_gain_db(grid, out, differential / 2, -differential / 2, beats,
+                                LOW, HIGH)
+    assert figure == pytest.approx(20 * np.log10(np.median(gains)), abs=0.01)
 
 
 def test_r_wave_gain_near_swing_end_is_not_linear(record):

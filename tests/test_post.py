@@ -82,6 +82,7 @@ def test_ac_zero_input_fails(run_dir):
     result = run_post("ac", run_dir)
     assert result.returncode != 0
     assert result.stdout == ""
+    assert "response: holds NaN or inf" in result.stderr
 
 
 def test_ac_nan_fails(simulate, run_dir):
@@ -221,6 +222,7 @@ def test_thd_needs_frequency(simulate):
     result = run_post("thd", simulate("sine_harmonics.cir"))
     assert result.returncode != 0
     assert result.stdout == ""
+    assert "required: --freq" in result.stderr
 
 
 def test_thd_too_many_cycles_fails(simulate):
@@ -648,6 +650,7 @@ def test_replica_loop_missing_line_fails(run_dir):
     result = run_post("replica_loop", run_dir, *REPLICA_EVENTS)
     assert result.returncode != 0
     assert result.stdout == ""
+    assert "no plot holds time, gv, go" in result.stderr
 
 
 # ------------------------------------------------------------------
@@ -695,6 +698,7 @@ def test_step_after_record_fails(run_dir):
     result = run_post("step", run_dir, "--step", "0.25")
     assert result.returncode != 0
     assert result.stdout == ""
+    assert "the record ends before the step at 0.25 s" in result.stderr
 
 
 def test_step_never_recovers_fails(run_dir):
