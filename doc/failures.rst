@@ -296,3 +296,37 @@ and the fix now in the design or the benches.
   because it carries the first stage's Miller capacitance (15.5 pF at
   100 Hz), which a railed stage lacks. The model now leaves the rail
   5 ms after the channel, with 412 mV at most and 37 mV rms between them.
+
+NN. Sampling bench reading out's rest after the drivers had moved it
+====================================================================
+
+- Failure: the first run of the sampling bench at tt printed no figure.
+  Every sample ended its 100 us track phase 11.9 mV above out's rest.
+- Cause: the rest was read where the track gate passed 10 % of its
+  swing. The pfet's gate falls one inverter earlier, and its edge
+  couples into out, which carries no static load in this bench, so out
+  had already moved by 12 mV.
+- Fix: the rest is out's value at the start of the run, which starts at
+  the operating point. The acquisition time then reads 29.8 us at tt.
+
+NN. Supply current of the noise bench not written
+=================================================
+
+- Failure: the operating point added after the noise bench's gain run
+  stopped the run with "no writable vector found".
+- Cause: the save list of the gain run (out, ep and en) still held, so
+  the operating point kept no branch current.
+- Fix: the deck saves i(vsup) before the operating point.
+
+NN. NEF above 4.5 at every corner
+=================================
+
+- Failure: the nef row reads 5.39 at tt, 5.93 at ss_cold, 4.77 at
+  ss_hot, 6.04 at ff_cold and 4.87 at ff_hot (extracted core, schematic
+  bias and buffer).
+- Cause: the channel draws 6.1 to 6.3 uA, of which the input pair has
+  3.0 uA, and flicker of the pair and the mirror load is most of the
+  1.77 uVrms of amplifier noise at tt. NEF also scales as 1/T at a fixed
+  noise voltage, so the cold corners are worst.
+- Fix: none in the benches. The row stands in signoff/pending until the
+  current is cut and the flicker reduced.
