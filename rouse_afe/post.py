@@ -7,6 +7,7 @@ import os
 import re
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 # Keep BLAS on one thread, because the fits are small and the machine is shared.
 for variable in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
@@ -17,9 +18,13 @@ import numpy as np
 from rouse_afe import measure
 from rouse_afe.raw import RawFileError, plot_holding, vectors
 
-F_MID      = 40.0                     # Hz, mid-band reference
-F_PSRR     = 100.0                    # Hz
-NOISE_BAND = (0.5, 1000.0)            # Hz
+F_MID         = 40.0                  # Hz, mid-band reference
+F_PSRR        = 100.0                 # Hz
+NOISE_BAND    = (0.5, 1000.0)         # Hz
+ELECTRODES    = ("rep", "ren")        # source resistors in every channel bench
+SETTLE_RAISED = 0.5                   # V, settle counts as raised above this
+RELEASE_KICK  = 1e-3                  # s, kick after the release, kept apart
+SAMPLE_BAND   = 0.2e-3                # V, half an LSB of 12 bits over 1.8 V
 
 
 # ------------------------------------------------------------------
@@ -118,12 +123,36 @@ def integrated_totals(file_name):
     return float(np.real(plot.vector("onoise_total")[0])), totals
 
 
+def supply_current(file_name):
+    """Current drawn from vsup and the temperature in C, from one operating point."""
+    isup, celsius = load(file_name, "i(vsup)", "celsius")
+    if isup.size != 1 or celsius.size != 1:
+        raise measure.MeasurementError(f"{file_name}: expected one operating point, "
+                                       f"found {isup.size}")
+    # the current of a delivering source is negative in ngspice
+    return -float(np.real(isup[0])), float(np.real(celsius[0]))
+
+
 def bench_noise(options):
-    freq, density = load("noise.raw", "frequency", "onoise_spectrum")
+    freq, density, *electrodes = load("noise.raw", "frequency", "onoise_spectrum",
+                                      *(f"onoise_{name}" for name in ELECTRODES))
     vn_out = measure.integrated_noise(freq, density, *NOISE_BAND)
     gain = 10 ** (measure.gain_db(*differential_response("gain.raw"), F_MID) / 20)
+
+    # NEF of the amplifier alone, from the supply current at the same
+    # operating point and without the electrodes' own thermal noise
+    electrode_out = measure.integrated_noise(freq, np.sqrt(np.sum(np.square(electrodes), 0)),
+                                             *NOISE_BAND)
+    amplifier = measure.noise_without(vn_out, electrode_out) / gain
+    current, celsius = supply_current("supply.raw")
+    nef = measure.noise_efficiency_factor(amplifier, current, celsius,
+                                          NOISE_BAND[1] - NOISE_BAND[0])
+
     figures = [("vn_in_uvrms",  1e6 * vn_out / gain),
-               ("vn_out_uvrms", 1e6 * vn_out)]
+               ("vn_out_uvrms", 1e6 * vn_out),
+               ("vn_amp_uvrms", 1e6 * amplifier),
+               ("isup_ua",      1e6 * current),
+               ("nef",          nef)]
 
     if not options.groups:
         return figures
@@ -190,16 +219,83 @@ def bench_loop(options):
             ("ugf_hz", unity)]
 
 
+class Release(NamedTuple):
+    start:  float                     # s, settle leaves its high level
+    middle: float                     # s, settle passes half of it
+
+
+def settle_release(time, settle):
+    """The one falling edge of settle, or None if settle is never raised."""
+    high = float(np.max(settle))
+    if high < SETTLE_RAISED:
+        return None
+    starts = measure.crossings(time, settle, 0.99 * high, -1)
+    middles = measure.crossings(time, settle, 0.5 * high, -1)
+    if middles.size != 1:
+        raise measure.MeasurementError(f"settle falls {middles.size} times, expected once")
+    if settle[-1] > 0.5 * high:
+        raise measure.MeasurementError("settle rises again after its release")
+    return Release(float(starts[starts <= middles[0]][-1]), float(middles[0]))
+
+
 def bench_startup(options):
-    time, out, vcm, vp = load("startup.raw", "time", "v(out)", "v(vcm)", "v(vp)")
+    time, out, vcm, vp, settle = load("startup.raw", "time", "v(out)", "v(vcm)", "v(vp)",
+                                      "v(settle)")
+    release = settle_release(time, settle)
+    end = time[-1] if release is None else release.start
 
     # out can pass through vcm long before vp has charged, so the
     # channel counts as settled only once both stay in the band
-    settled = max(measure.settling_time(time, out, vcm, options.tol),
-                  measure.settling_time(time, vp, vcm, options.tol))
-    return [("settle_s",     settled),
-            ("out_error_mv", 1e3 * abs(out[-1] - vcm[-1])),
-            ("vp_error_mv",  1e3 * abs(vp[-1] - vcm[-1]))]
+    span = np.append(time[time < end], end)
+    settled = []
+    for name, node in (("out", out), ("vp", vp)):
+        try:
+            settled.append(measure.settling_time(span, np.interp(span, time, node),
+                                                 np.interp(span, time, vcm), options.tol))
+        except measure.NotSettled:
+            if release is None:
+                raise
+            error = np.interp(end, time, node) - np.interp(end, time, vcm)
+            raise measure.NotSettled(f"{name} is {1e3 * error:.3g} mV from vcm when settle "
+                                     f"falls at {end:g} s, outside {1e3 * options.tol:g} mV") \
+                from None
+    figures = [("settle_s", max(settled))]
+
+    # release kick, then what stays from 1 ms on
+    if release is not None:
+        reference = float(np.interp(release.start, time, out))
+        later = release.middle + RELEASE_KICK
+        if later >= time[-1]:
+            raise measure.MeasurementError(f"the record ends within {1e3 * RELEASE_KICK:g} ms "
+                                           f"of the release at {release.middle:g} s")
+        kick = measure.largest_excursion(time, out, reference, release.start, later)
+        excursion = measure.largest_excursion(time, out, reference, later)
+        figures += [("release_kick_mv",      1e3 * kick),
+                    ("release_excursion_mv", 1e3 * excursion)]
+
+    return figures + [("out_error_mv", 1e3 * abs(out[-1] - vcm[-1])),
+                      ("vp_error_mv",  1e3 * abs(vp[-1] - vcm[-1]))]
+
+
+def bench_sampling(options):
+    time, out, sampled, gate = load("sampling.raw", "time", "v(out)", "v(sample)",
+                                    "v(track)")
+    windows = measure.switch_windows(time, gate)
+
+    # The run starts at the operating point, so out's rest is its first
+    # value. It holds for every sample, so one that starts before out has
+    # recovered from the last counts against it.
+    rest = float(out[0])
+    acquisition, dips, errors = [], [], []
+    for close, opens in windows:
+        acquisition.append(measure.acquisition_time(time, sampled, rest, options.tol,
+                                                    close, opens))
+        dips.append(-measure.largest_excursion(time, out, rest, close, opens))
+        errors.append(float(np.interp(opens, time, sampled)) - rest)
+
+    return [("acquisition_us",  1e6 * max(acquisition)),
+            ("out_dip_mv",      1e3 * max(dips)),
+            ("sample_error_mv", 1e3 * errors[int(np.argmax(np.abs(errors)))])]
 
 
 def bench_step(options):
@@ -238,6 +334,7 @@ BENCHES = {
     "function": bench_function,
     "loop":     bench_loop,
     "startup":  bench_startup,
+    "sampling": bench_sampling,
     "step":     bench_step,
     "replica_loop": bench_replica_loop,
     "oplog":    bench_oplog,
@@ -279,6 +376,9 @@ def parser():
         if name == "startup":
             bench.add_argument("--tol", type=float, default=5e-3,
                                help="settling band around v(vcm) in V")
+        if name == "sampling":
+            bench.add_argument("--tol", type=float, default=SAMPLE_BAND,
+                               help="acquisition band around out's rest in V")
     return top
 
 

@@ -2,6 +2,7 @@
 # test_post.py -- post command on ngspice runs
 # ------------------------------------------------------------------
 
+import re
 import shutil
 
 import numpy as np
@@ -13,7 +14,9 @@ from conftest import CLEAN_LOG, bandpass, exact_edges, figures, run_post, write_
 from rouse_afe.raw import read_raw
 
 BOLTZMANN = 1.380649e-23
+CHARGE    = 1.602176634e-19
 KELVIN_27 = 300.15
+BAND      = 1000.0 - 0.5
 
 
 # ------------------------------------------------------------------
@@ -79,6 +82,7 @@ def test_ac_zero_input_fails(run_dir):
     result = run_post("ac", run_dir)
     assert result.returncode != 0
     assert result.stdout == ""
+    assert "response: holds NaN or inf" in result.stderr
 
 
 def test_ac_nan_fails(simulate, run_dir):
@@ -96,17 +100,96 @@ def test_ac_nan_fails(simulate, run_dir):
 # Other contracts
 # ------------------------------------------------------------------
 
+def nef(noise_rms, current, kelvin):
+    thermal = BOLTZMANN * kelvin
+    return noise_rms * np.sqrt(2 * current / (np.pi * thermal / CHARGE * 4 * thermal * BAND))
+
+
 def test_noise(simulate):
     printed = figures(run_post("noise", simulate("noise_bandpass.cir")))
     density = 4 * BOLTZMANN * KELVIN_27 * 10e3
     band_power, _ = quad(lambda f: density * abs(bandpass(f, 100, 1.0, 200.0)) ** 2,
                          0.5, 1000.0, limit=200)
-    vn_out = np.sqrt(band_power)
-    vn_in = vn_out / abs(bandpass(40.0, 100, 1.0, 200.0))
+    mid_band = abs(bandpass(40.0, 100, 1.0, 200.0))
+    vn_out = np.sqrt(3 * band_power)
+    vn_amp = np.sqrt(band_power) / mid_band
 
-    assert list(printed) == ["vn_in_uvrms", "vn_out_uvrms"]
+    assert list(printed) == ["vn_in_uvrms", "vn_out_uvrms", "vn_amp_uvrms", "isup_ua", "nef"]
     assert printed["vn_out_uvrms"] == pytest.approx(1e6 * vn_out, rel=0.01)
-    assert printed["vn_in_uvrms"] == pytest.approx(1e6 * vn_in, rel=0.01)
+    assert printed["vn_in_uvrms"] == pytest.approx(1e6 * vn_out / mid_band, rel=0.01)
+    assert printed["vn_amp_uvrms"] == pytest.approx(1e6 * vn_amp, rel=0.01)
+    assert printed["isup_ua"] == pytest.approx(6.0, rel=1e-6)
+    assert printed["nef"] == pytest.approx(nef(vn_amp, 6e-6, KELVIN_27), rel=0.01)
+
+
+def test_noise_nef_at_70_c(simulate):
+    # white amplifier noise sqrt(4kT R BW) gives NEF = sqrt(2 I R / (pi UT))
+    printed = figures(run_post("noise", simulate("noise_nef.cir")))
+    kelvin = 343.15
+    unit = np.sqrt(4 * BOLTZMANN * kelvin * 10e3 * BAND)
+    assert printed["vn_in_uvrms"] == pytest.approx(1e6 * unit * np.sqrt(6), rel=1e-3)
+    assert printed["vn_amp_uvrms"] == pytest.approx(1e6 * unit * 2, rel=1e-3)
+    assert printed["isup_ua"] == pytest.approx(6.0, rel=1e-6)
+    assert printed["nef"] == pytest.approx(
+        np.sqrt(2 * 6e-6 * 40e3 / (np.pi * BOLTZMANN * kelvin / CHARGE)), rel=1e-3)
+
+
+def noise_nef_folder(simulate, folder):
+    for record in simulate("noise_nef.cir").glob("*.raw"):
+        shutil.copy(record, folder)
+    return folder
+
+
+def test_noise_without_supply_fails(simulate, run_dir):
+    (noise_nef_folder(simulate, run_dir) / "supply.raw").unlink()
+    result = run_post("noise", run_dir)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "supply.raw: no such raw file" in result.stderr
+
+
+def test_noise_without_temperature_fails(simulate, run_dir):
+    noise_nef_folder(simulate, run_dir)
+    write_ascii_raw(run_dir / "supply.raw", "Operating Point", {"i(vsup)": [-6e-6]})
+    result = run_post("noise", run_dir)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "no plot holds i(vsup), celsius" in result.stderr
+
+
+@pytest.mark.parametrize("current", [6e-6, 0.0])
+def test_noise_supply_delivered_or_refused(simulate, run_dir, current):
+    noise_nef_folder(simulate, run_dir)
+    write_ascii_raw(run_dir / "supply.raw", "Operating Point",
+                    {"i(vsup)": [current], "celsius": [70.0]})
+    result = run_post("noise", run_dir)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert f"supply current {-current:g} A is not positive" in result.stderr
+
+
+def test_noise_without_electrode_density_fails(simulate, run_dir):
+    noise_nef_folder(simulate, run_dir)
+    plot = read_raw(run_dir / "noise.raw")[0]
+    write_ascii_raw(run_dir / "noise.raw", "Noise Spectral Density Curves",
+                    {name: np.real(values) for name, values in plot.vectors.items()
+                     if name != "onoise_ren"})
+    result = run_post("noise", run_dir)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "onoise_ren" in result.stderr
+
+
+def test_noise_electrodes_above_total_fails(simulate, run_dir):
+    noise_nef_folder(simulate, run_dir)
+    plot = read_raw(run_dir / "noise.raw")[0]
+    vectors = {name: np.real(values) for name, values in plot.vectors.items()}
+    vectors["onoise_rep"] = vectors["onoise_spectrum"]
+    write_ascii_raw(run_dir / "noise.raw", "Noise Spectral Density Curves", vectors)
+    result = run_post("noise", run_dir)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "hold all of the total noise" in result.stderr
 
 
 def test_noise_without_gain_fails(simulate, run_dir):
@@ -139,6 +222,7 @@ def test_thd_needs_frequency(simulate):
     result = run_post("thd", simulate("sine_harmonics.cir"))
     assert result.returncode != 0
     assert result.stdout == ""
+    assert "required: --freq" in result.stderr
 
 
 def test_thd_too_many_cycles_fails(simulate):
@@ -193,15 +277,36 @@ def test_startup(simulate):
     tau, ramp, step, tolerance = 100e-6, 1e-6, 0.9, 5e-3
     # first-order lag behind a linear ramp of length `ramp`
     lag = step * tau / ramp * (1 - np.exp(-ramp / tau))
-    release = 1e-3
-    expected = release + ramp + tau * np.log(lag / tolerance)
+    start = 1e-3
+    expected = start + ramp + tau * np.log(lag / tolerance)
 
     result = run_post("startup", simulate("startup.cir"), "--tol", "5e-3")
     printed = figures(result)
-    assert list(printed) == ["settle_s", "out_error_mv", "vp_error_mv"]
+    assert list(printed) == ["settle_s", "release_kick_mv", "release_excursion_mv",
+                             "out_error_mv", "vp_error_mv"]
     assert printed["settle_s"] == pytest.approx(expected, rel=0.01)
+    assert printed["release_kick_mv"] == pytest.approx(3.0, rel=1e-3)
+    assert printed["release_excursion_mv"] == pytest.approx(-0.4, rel=1e-3)
     assert printed["out_error_mv"] < 1e-3
     assert printed["vp_error_mv"] == pytest.approx(1.0, rel=1e-6)
+
+
+def startup_record(path, settle, out_at=0.2e-3, vp_at=0.3e-3, stop=10e-3, names=None):
+    """out and vp stepping onto vcm, settle as given against time."""
+    time = np.linspace(0, stop, int(round(stop / 1e-6)) + 1)
+    vcm = np.full(time.size, 0.5)
+    vectors = {"time": time, "v(vcm)": vcm,
+               "v(out)": np.where(time < out_at, 0.0, 0.5),
+               "v(vp)": np.where(time < vp_at, 0.3, 0.5),
+               "v(settle)": settle(time)}
+    write_ascii_raw(path / "startup.raw", "Transient Analysis",
+                    {name: values for name, values in vectors.items()
+                     if names is None or name in names})
+
+
+def released_at(moment):
+    return lambda time: np.interp(time, [0, 10e-6, moment, moment + 1e-6, 1.0],
+                                  [0, 1.8, 1.8, 0, 0])
 
 
 def test_startup_never_settles_fails(run_dir):
@@ -209,23 +314,176 @@ def test_startup_never_settles_fails(run_dir):
     vcm = np.full(time.size, 0.9)
     write_ascii_raw(run_dir / "startup.raw", "Transient Analysis", {
         "time": time, "v(out)": 0.9 * time / 2e-3, "v(vcm)": vcm,
-        "v(vp)": vcm, "v(vn)": vcm})
+        "v(vp)": vcm, "v(vn)": vcm, "v(settle)": 0 * time})
     result = run_post("startup", run_dir, "--tol", "5e-3")
     assert result.returncode != 0
     assert result.stdout == ""
     assert "never settles" in result.stderr
 
 
+def test_startup_with_settle_low(run_dir):
+    startup_record(run_dir, lambda time: 0 * time)
+    printed = figures(run_post("startup", run_dir, "--tol", "5e-3"))
+    assert list(printed) == ["settle_s", "out_error_mv", "vp_error_mv"]
+    assert printed["settle_s"] == pytest.approx(0.3e-3, abs=2e-6)
+
+
 @pytest.mark.parametrize("out_step, vp_step", [(0.2e-3, 0.6e-3), (0.6e-3, 0.2e-3)])
 def test_startup_waits_for_the_later_node(run_dir, out_step, vp_step):
-    time = np.linspace(0, 1e-3, 1001)
-    vcm = np.full(time.size, 0.5)
-    write_ascii_raw(run_dir / "startup.raw", "Transient Analysis", {
-        "time": time, "v(vcm)": vcm,
-        "v(out)": np.where(time < out_step, 0.0, 0.5),
-        "v(vp)": np.where(time < vp_step, 0.3, 0.5)})
+    startup_record(run_dir, released_at(5e-3), out_step, vp_step)
     printed = figures(run_post("startup", run_dir, "--tol", "5e-3"))
     assert printed["settle_s"] == pytest.approx(max(out_step, vp_step), abs=2e-6)
+
+
+def test_startup_unsettled_at_release_fails(run_dir):
+    startup_record(run_dir, released_at(2e-3), vp_at=3e-3)
+    result = run_post("startup", run_dir, "--tol", "5e-3")
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert re.search(r"vp is -200 mV from vcm when settle falls at 0\.002\d* s, outside 5 mV",
+                     result.stderr)
+
+
+def test_startup_release_near_record_end_fails(run_dir):
+    startup_record(run_dir, released_at(9.5e-3))
+    result = run_post("startup", run_dir, "--tol", "5e-3")
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "the record ends within 1 ms of the release" in result.stderr
+
+
+def test_startup_settle_twice_fails(run_dir):
+    def twice(time):
+        return np.where((time > 10e-6) & ((time < 4e-3) | (time > 5e-3)) & (time < 7e-3),
+                        1.8, 0.0)
+
+    startup_record(run_dir, twice)
+    result = run_post("startup", run_dir, "--tol", "5e-3")
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "settle falls 2 times" in result.stderr
+
+
+def test_startup_without_settle_fails(run_dir):
+    startup_record(run_dir, released_at(5e-3),
+                   names=["time", "v(out)", "v(vcm)", "v(vp)"])
+    result = run_post("startup", run_dir, "--tol", "5e-3")
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "v(settle)" in result.stderr
+
+
+# ------------------------------------------------------------------
+# Sampling into a switched capacitor
+# ------------------------------------------------------------------
+
+REST     = 0.5
+PERIOD   = 250e-6
+TRACK    = 100e-6
+FIRST    = 20e-6
+SWITCHED = 10e-9
+
+
+def sampling_record(path, taus, dips, offsets, names=None, stop=None):
+    """Samples that settle exponentially onto out's rest plus an offset.
+
+    The capacitor starts each sample at 0 V and follows out with time
+    constant tau, while out dips and returns with the same tau.
+    """
+    count = len(taus)
+    stop = FIRST + (count - 1) * PERIOD + TRACK + 10e-6 if stop is None else stop
+    time = np.unique(np.concatenate((np.linspace(0, stop, 20001),
+                                     *(FIRST + k * PERIOD + np.linspace(0, 2e-6, 201)
+                                       for k in range(count)))))
+    time = time[time <= stop]
+    gate = np.zeros(time.size)
+    sample = np.zeros(time.size)
+    out = np.full(time.size, REST)
+    for k, (tau, dip, offset) in enumerate(zip(taus, dips, offsets)):
+        close = FIRST + k * PERIOD
+        opens = close + TRACK
+        gate += np.interp(time, [close - SWITCHED / 2, close + SWITCHED / 2,
+                                 opens - SWITCHED / 2, opens + SWITCHED / 2],
+                          [0, 1.8, 1.8, 0], left=0, right=0)
+        inside = (time >= close) & (time < opens + 50e-6)
+        decay = np.exp(-(time[inside] - close) / tau)
+        out[inside] -= dip * decay
+        sample[inside] = (REST + offset) * (1 - decay)
+    vectors = {"time": time, "v(out)": out, "v(sample)": sample, "v(track)": gate}
+    write_ascii_raw(path / "sampling.raw", "Transient Analysis",
+                    {name: values for name, values in vectors.items()
+                     if names is None or name in names})
+
+
+def acquisition(tau, offset, band=0.2e-3):
+    # the error runs from -REST to offset, so it enters the band from below
+    error = lambda t: offset - (REST + offset) * np.exp(-t / tau)
+    return brentq(lambda t: abs(error(t)) - band, 0, 0.9 * TRACK) if abs(offset) < band \
+        else None
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_sampling(run_dir, order):
+    taus, dips, offsets = ([3e-6, 5e-6], [0.2, 0.3], [0.1e-3, -0.15e-3])
+    sampling_record(run_dir, taus[::order], dips[::order], offsets[::order])
+    printed = figures(run_post("sampling", run_dir, "--tol", "0.2e-3"))
+    slowest = max(acquisition(tau, offset) for tau, offset in zip(taus, offsets))
+
+    assert list(printed) == ["acquisition_us", "out_dip_mv", "sample_error_mv"]
+    assert printed["acquisition_us"] == pytest.approx(1e6 * slowest, rel=2e-3)
+    assert printed["out_dip_mv"] == pytest.approx(300.0, rel=1e-3)
+    assert printed["sample_error_mv"] == pytest.approx(-0.15, rel=1e-3)
+
+
+def test_sampling_wider_band(run_dir):
+    sampling_record(run_dir, [4e-6], [0.2], [0.0])
+    printed = figures(run_post("sampling", run_dir, "--tol", "1e-3"))
+    assert printed["acquisition_us"] == pytest.approx(1e6 * 4e-6 * np.log(REST / 1e-3),
+                                                      rel=2e-3)
+
+
+def test_sampling_never_settles_fails(run_dir):
+    sampling_record(run_dir, [3e-6, 30e-6], [0.2, 0.3], [0.0, 0.0])
+    result = run_post("sampling", run_dir)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "sample taken at 0.00027 s is" in result.stderr
+    assert "outside 0.2 mV" in result.stderr
+
+
+def test_sampling_offset_outside_band_fails(run_dir):
+    sampling_record(run_dir, [3e-6], [0.2], [0.3e-3])
+    result = run_post("sampling", run_dir)
+    assert result.returncode != 0
+    assert "0.3 mV from rest when its switch opens" in result.stderr
+
+
+def test_sampling_record_ends_while_tracking_fails(run_dir):
+    sampling_record(run_dir, [3e-6, 3e-6], [0.2, 0.2], [0.0, 0.0],
+                    stop=FIRST + PERIOD + 50e-6)
+    result = run_post("sampling", run_dir)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "still closed" in result.stderr
+
+
+def test_sampling_switch_never_closes_fails(run_dir):
+    time = np.linspace(0, 1e-3, 1001)
+    write_ascii_raw(run_dir / "sampling.raw", "Transient Analysis", {
+        "time": time, "v(out)": np.full(time.size, REST), "v(sample)": 0 * time,
+        "v(track)": 0 * time})
+    result = run_post("sampling", run_dir)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "switch gate never moves" in result.stderr
+
+
+def test_sampling_without_sample_fails(run_dir):
+    sampling_record(run_dir, [3e-6], [0.2], [0.0], names=["time", "v(out)", "v(track)"])
+    result = run_post("sampling", run_dir)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "v(sample)" in result.stderr
 
 
 # ------------------------------------------------------------------
@@ -241,6 +499,7 @@ def test_startup_waits_for_the_later_node(run_dir, out_step, vp_step):
     ("function", ["--freq", "10"]),
     ("loop",     []),
     ("startup",  []),
+    ("sampling", []),
     ("step",     ["--step", "0.1"]),
     ("replica_loop", ["--node", "gv", "--event", "step", "1e-3", "5e-3"]),
 ])
@@ -294,11 +553,12 @@ def test_noise_group_split(simulate):
     unit = np.sqrt(4 * BOLTZMANN * KELVIN_27 * 10e3 * (1000.0 - 0.5))
     groups = {"pair": 5.0, "load": 2.0, "pseudo": 0.5, "electrodes": np.sqrt(2), "rest": 1.5}
 
-    assert list(printed) == ["vn_in_uvrms", "vn_out_uvrms",
+    assert list(printed) == ["vn_in_uvrms", "vn_out_uvrms", "vn_amp_uvrms", "isup_ua", "nef",
                              *[f"vn_{group}_uvrms" for group in groups]]
     assert len(result.stdout.splitlines()) == len(printed)
     assert printed["vn_in_uvrms"] == pytest.approx(1e6 * unit * np.sqrt(33.5), rel=1e-3)
     assert printed["vn_out_uvrms"] == pytest.approx(1e8 * unit * np.sqrt(33.5), rel=1e-3)
+    assert printed["vn_amp_uvrms"] == pytest.approx(1e6 * unit * np.sqrt(31.5), rel=1e-3)
     for group, amplitude in groups.items():
         assert printed[f"vn_{group}_uvrms"] == pytest.approx(1e6 * unit * amplitude, rel=1e-3)
 
@@ -306,7 +566,7 @@ def test_noise_group_split(simulate):
 def noise_group_folder(simulate, folder, edit):
     """The noise_groups.cir run with its integrated totals passed through `edit`."""
     source = simulate("noise_groups.cir")
-    for name in ("noise.raw", "gain.raw"):
+    for name in ("noise.raw", "gain.raw", "supply.raw"):
         shutil.copy(source / name, folder)
     plot = read_raw(source / "noise_total.raw")[0]
     vectors = {name: np.real(values) for name, values in plot.vectors.items()}
@@ -390,6 +650,7 @@ def test_replica_loop_missing_line_fails(run_dir):
     result = run_post("replica_loop", run_dir, *REPLICA_EVENTS)
     assert result.returncode != 0
     assert result.stdout == ""
+    assert "no plot holds time, gv, go" in result.stderr
 
 
 # ------------------------------------------------------------------
@@ -437,6 +698,7 @@ def test_step_after_record_fails(run_dir):
     result = run_post("step", run_dir, "--step", "0.25")
     assert result.returncode != 0
     assert result.stdout == ""
+    assert "the record ends before the step at 0.25 s" in result.stderr
 
 
 def test_step_never_recovers_fails(run_dir):
