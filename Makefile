@@ -15,7 +15,7 @@ CORE_CELLS := afe_ota afe_pr afe_caps
 NETLISTS   := $(patsubst %,build/netlist/%.spice,$(CELLS)) build/netlist/afe_core.spice
 MODEL      := build/model/afe_channel.osdi
 LAYOUTS    := $(wildcard layout/*.tcl)
-BENCHES    := ac noise thd psrr power function loop startup
+BENCHES    := ac noise thd psrr power function loop startup sampling
 BLOCKS     := ota_open ota_noise pr_element replica_loop bias_out buf_load
 SHORT      := ota_open bias_out buf_load pr_element replica_loop
 CORNERS    := tt ss_cold ss_hot ff_cold ff_hot
@@ -158,7 +158,7 @@ step: setup netlist layout
 	-$(SIM) step --corner tt --at boost=0 --at tstop=150 | head -1
 
 startup-low: setup netlist layout
-	-$(SIM) startup --corner tt --at boost=0 --at tstop=30 | head -1
+	-$(SIM) startup --corner tt --at boost=0 --at tafter=30 --at tmax=1m | head -1
 
 # Supply crossings by --at, skewed passives from two extra corners
 build/study/crossings.toml: $(CONFIG) studies/crossing_corners.toml
