@@ -11,7 +11,7 @@
 vsup    vdd     0       {vdd}
 vcm     vcm     0       0.5
 vset    settle  0       0
-iota    ib_ota  0       0.5u
+iota    ib_ota  0       0.12u
 ipr     ib_pr   0       20n
 
 * ------------------------------------------------------------------

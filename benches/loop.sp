@@ -26,8 +26,8 @@ ren     en      inn     10k
 * be broken between the follower's source (bo) and the feedback node
 * (out), which also carries the 5 pF load.
 xcore   vdd 0 inp inn vcm settle vout out ib_ota ib_pr   afe_core
-xbias   vdd 0 iref ib_ota ib_pr ib_buf                   afe_bias
-xbuf    vdd 0 vout bo ib_buf                             afe_buf
+xbias   vdd 0 iref ib_ota ib_pr bias_buf                 afe_bias
+xbuf    vdd 0 vout bo bias_buf                           afe_buf
 xwires  vout out 0                                       afe_wires_channel
 vinj    out     bo      dc 0  ac 1
 iinj    0       out     dc 0  ac 0

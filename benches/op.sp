@@ -68,16 +68,10 @@ let ota_ref_m8_mv = (abs(@m.xdut.xcore.xota.xm8.msky130_fd_pr__pfet_01v8[vds]) -
 echo "ota_ref_m8_margin_mv = $&ota_ref_m8_mv"
 let buf_follower_mv = (abs(@m.xdut.xbuf.xm5.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbuf.xm5.msky130_fd_pr__nfet_01v8[vdsat]))*1000
 echo "buf_follower_margin_mv = $&buf_follower_mv"
-let buf_sink_m4a_mv = (abs(@m.xdut.xbuf.xm4a.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbuf.xm4a.msky130_fd_pr__nfet_01v8[vdsat]))*1000
-echo "buf_sink_m4a_margin_mv = $&buf_sink_m4a_mv"
-let buf_turn_m2_mv = (abs(@m.xdut.xbuf.xm2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xbuf.xm2.msky130_fd_pr__pfet_01v8[vdsat]))*1000
-echo "buf_turn_m2_margin_mv = $&buf_turn_m2_mv"
-let buf_ref_m1_mv = (abs(@m.xdut.xbuf.xm1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xbuf.xm1.msky130_fd_pr__pfet_01v8[vdsat]))*1000
-echo "buf_ref_m1_margin_mv = $&buf_ref_m1_mv"
+let buf_sink_m4_mv = (abs(@m.xdut.xbuf.xm4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbuf.xm4.msky130_fd_pr__nfet_01v8[vdsat]))*1000
+echo "buf_sink_m4_margin_mv = $&buf_sink_m4_mv"
 let bias_ota_m3_mv = (abs(@m.xdut.xbias.xm3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbias.xm3.msky130_fd_pr__nfet_01v8[vdsat]))*1000
 echo "bias_ota_m3_margin_mv = $&bias_ota_m3_mv"
-let bias_buf_m5_mv = (abs(@m.xdut.xbias.xm5.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbias.xm5.msky130_fd_pr__nfet_01v8[vdsat]))*1000
-echo "bias_buf_m5_margin_mv = $&bias_buf_m5_mv"
 let bias_pr_m7_mv = (abs(@m.xdut.xbias.xm7.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbias.xm7.msky130_fd_pr__nfet_01v8[vdsat]))*1000
 echo "bias_pr_m7_margin_mv = $&bias_pr_m7_mv"
 let pr_ref_mv = (abs(@m.xdut.xcore.xpr.xmref.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xpr.xmref.msky130_fd_pr__pfet_01v8[vdsat]))*1000
@@ -88,7 +82,7 @@ let pr_source_o_mv = (abs(@m.xdut.xcore.xpr.xmso2.msky130_fd_pr__pfet_01v8[vds])
 echo "pr_source_o_margin_mv = $&pr_source_o_mv"
 
 * full swing: the least margin over the last two cycles
-save @m.xdut.xbuf.xm4a.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbuf.xm4a.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xbuf.xm4.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbuf.xm4.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xdut.xcore.xota.xm7.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xota.xm7.msky130_fd_pr__pfet_01v8[vdsat]
 save @m.xdut.xcore.xota.xm6.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xota.xm6.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xdut.xcore.xota.xm5.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xota.xm5.msky130_fd_pr__pfet_01v8[vdsat]
@@ -99,8 +93,8 @@ let tstop_value = 0.3
 let tfrom = 0.1
 meas tran out_max max v(out) from=$&tfrom to=$&tstop_value
 meas tran out_min min v(out) from=$&tfrom to=$&tstop_value
-let buf_sink_m4a_sw = (abs(@m.xdut.xbuf.xm4a.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbuf.xm4a.msky130_fd_pr__nfet_01v8[vdsat]))*1000
-meas tran buf_sink_m4a_swing_mv min buf_sink_m4a_sw from=$&tfrom to=$&tstop_value
+let buf_sink_m4_sw = (abs(@m.xdut.xbuf.xm4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbuf.xm4.msky130_fd_pr__nfet_01v8[vdsat]))*1000
+meas tran buf_sink_m4_swing_mv min buf_sink_m4_sw from=$&tfrom to=$&tstop_value
 let ota_source_m7_sw = (abs(@m.xdut.xcore.xota.xm7.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xota.xm7.msky130_fd_pr__pfet_01v8[vdsat]))*1000
 meas tran ota_source_m7_swing_mv min ota_source_m7_sw from=$&tfrom to=$&tstop_value
 let ota_stage2_m6_sw = (abs(@m.xdut.xcore.xota.xm6.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xota.xm6.msky130_fd_pr__nfet_01v8[vdsat]))*1000

@@ -27,8 +27,8 @@ T {ib_ota} 115 -26 0 1 0.2 0.2 {}
 B 5 137.5 -2.5 142.5 2.5 {name=ib_pr dir=out}
 L 4 120 0 140 0 {}
 T {ib_pr} 115 -6 0 1 0.2 0.2 {}
-B 5 137.5 17.5 142.5 22.5 {name=ib_buf dir=out}
+B 5 137.5 17.5 142.5 22.5 {name=bias_buf dir=out}
 L 4 120 20 140 20 {}
-T {ib_buf} 115 14 0 1 0.2 0.2 {}
+T {bias_buf} 115 14 0 1 0.2 0.2 {}
 T {@symname} -110 45 0 0 0.3 0.3 {}
 T {@name} -120 -60 0 0 0.2 0.2 {}

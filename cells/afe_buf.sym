@@ -24,8 +24,8 @@ T {in} -115 4 0 0 0.2 0.2 {}
 B 5 137.5 -32.5 142.5 -27.5 {name=out dir=out}
 L 4 120 -30 140 -30 {}
 T {out} 115 -36 0 1 0.2 0.2 {}
-B 5 -142.5 27.5 -137.5 32.5 {name=ib dir=in}
+B 5 -142.5 27.5 -137.5 32.5 {name=bias dir=in}
 L 4 -140 30 -120 30 {}
-T {ib} -115 24 0 0 0.2 0.2 {}
+T {bias} -115 24 0 0 0.2 0.2 {}
 T {@symname} -110 55 0 0 0.3 0.3 {}
 T {@name} -120 -70 0 0 0.2 0.2 {}

@@ -11,24 +11,24 @@ C {ipin.sym} -380 -380 0 0 {name=p3 lab=vp}
 C {ipin.sym} -380 -350 0 0 {name=p4 lab=vn}
 C {opin.sym} -380 -320 0 0 {name=p5 lab=vout}
 C {iopin.sym} -380 -290 0 0 {name=p6 lab=ib}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=M8 L=1 W=800 nf=80 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=M8 L=1 W=200 nf=20 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 20 -270 0 1 {name=l2 lab=ib}
 C {lab_pin.sym} -20 -300 0 0 {name=l3 lab=ib}
 C {lab_pin.sym} 20 -300 0 1 {name=l4 lab=vdd}
-T {W/L 800: VSG 0.81 V at 0.5 uA, ss, 0 C} 150 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -300 0 0 {name=M5 L=1 W=4800 nf=480 mult=1 model=pfet_01v8 spiceprefix=X}
+T {W/L 200: VSG 0.81 V at 0.12 uA, ss, 0 C} 150 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -300 0 0 {name=M5 L=1 W=5000 nf=500 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -330 0 1 {name=l5 lab=vdd}
 C {lab_pin.sym} 820 -270 0 1 {name=l6 lab=tail}
 C {lab_pin.sym} 780 -300 0 0 {name=l7 lab=ib}
 C {lab_pin.sym} 820 -300 0 1 {name=l8 lab=vdd}
-T {6 x M8: 3.0 uA tail, VSD 0.31 V at ss, 0 C} 950 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -300 0 0 {name=M7 L=1 W=1920 nf=192 mult=1 model=pfet_01v8 spiceprefix=X}
+T {25 x M8: 3.0 uA tail, VSD 0.31 V at ss, 0 C} 950 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -300 0 0 {name=M7 L=1 W=800 nf=80 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -330 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} 1620 -270 0 1 {name=l10 lab=vout}
 C {lab_pin.sym} 1580 -300 0 0 {name=l11 lab=ib}
 C {lab_pin.sym} 1620 -300 0 1 {name=l12 lab=vdd}
-T {2.4 x M8: 1.2 uA, VSD 0.29 V at the swing top, ss, 0 C} 1750 -310 0 0 0.2 0.2 {}
+T {4 x M8: 0.48 uA, VSD 0.29 V at the swing top, ss, 0 C} 1750 -310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -120 0 0 {name=M1 L=1 W=2000 nf=200 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -150 0 1 {name=l13 lab=tail}
 C {lab_pin.sym} 20 -90 0 1 {name=l14 lab=mirror}
@@ -101,12 +101,12 @@ C {lab_pin.sym} 820 570 0 1 {name=l58 lab=vss}
 C {lab_pin.sym} 780 540 0 0 {name=l59 lab=mirror}
 C {lab_pin.sym} 820 540 0 1 {name=l60 lab=vss}
 T {load unit 250 um2, L 20 (kit maximum): 5 in series, L 100, for flicker} 950 530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 60 0 0 {name=M6 L=20 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 60 0 0 {name=M6 L=20 W=0.8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 30 0 1 {name=l61 lab=vout}
 C {lab_pin.sym} 1620 90 0 1 {name=l62 lab=vss}
 C {lab_pin.sym} 1580 60 0 0 {name=l63 lab=stage1}
 C {lab_pin.sym} 1620 60 0 1 {name=l64 lab=vss}
-T {W/L 0.8 x load stack: 1.2 uA at the mirror VGS, small offset} 1750 50 0 0 0.2 0.2 {}
+T {W/L 0.32 x load stack: 0.48 uA at the mirror VGS} 1750 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1600 260 0 0 {name=R1 W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 230 0 1 {name=l65 lab=stage1}
 C {lab_pin.sym} 1600 290 0 1 {name=l66 lab=comp}

@@ -6,10 +6,23 @@
 * ------------------------------------------------------------------
 vdd   vdd  0   {vdd}
 vin   in   0   dc 1.0 ac 1
-ibias ib   0   0.25u
 cload out  0   5p
 
-xdut  vdd  0   in  out  ib  afe_buf
+xdut  vdd  0   in  out  bias  afe_buf
+
+* ------------------------------------------------------------------
+* Bias, from its own supply so that i(vdd) is the buffer's alone
+* ------------------------------------------------------------------
+vbias  vddbias 0    {vdd}
+iref   vddbias iref 100n
+xbias  vddbias 0 iref ib_ota ib_pr bias afe_bias
+* ib_ota into a copy of the OTA's reference diode, ib_pr held at its
+* reference diode level
+xd_ota ib_ota ib_ota vddbias vddbias sky130_fd_pr__pfet_01v8 L=1 W=200 nf=20
++ ad='int((20+1)/2)*200/20*0.29' as='int((20+2)/2)*200/20*0.29'
++ pd='2*int((20+1)/2)*(200/20+0.29)' ps='2*int((20+2)/2)*(200/20+0.29)'
++ nrd='0.29/200' nrs='0.29/200' sa=0 sb=0 sd=0 mult=1 m=1
+vprbias ib_pr  0   {vdd - 0.85}
 
 * ------------------------------------------------------------------
 * Figures
@@ -30,17 +43,17 @@ foreach target 0.25 0.50 0.75
   op
   if $target = 0.25
     set in_low = $in_now
-    let margin = (v(out) - @m.xdut.xm4a.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
+    let margin = (v(out) - @m.xdut.xm4.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
     set margin = $&margin
   end
   if $target = 0.50
     set in_mid = $in_now
     let vgs = (v(in) - v(out)) * 1000
     let supply = -i(vdd) * 1e6
-    let vsg = (v(vdd) - v(ib)) * 1000
+    let gate = v(bias) * 1000
     set vgs = $&vgs
     set supply = $&supply
-    set vsg = $&vsg
+    set gate = $&gate
   end
   if $target = 0.75
     set in_high = $in_now
@@ -73,7 +86,7 @@ echo "sink_margin_mv = $margin"
 echo "supply_ua      = $supply"
 echo "linearity_mv   = $bend"
 echo "in_headroom_mv = $headroom"
-echo "ib_vsg_mv      = $vsg"
+echo "sink_gate_mv   = $gate"
 .endc
 
 .end

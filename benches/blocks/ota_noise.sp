@@ -20,8 +20,8 @@ xdut   vdd 0 vp vn vout ib afe_ota
 * ------------------------------------------------------------------
 * afe_bias and afe_buf run from their own supply, so i(vdd) is the
 * OTA's current alone.
-xbias  vddbuf 0 iref ib ib_pr ib_buf afe_bias
-xbuf   vddbuf 0 vout out ib_buf afe_buf
+xbias  vddbuf 0 iref ib ib_pr bias_buf afe_bias
+xbuf   vddbuf 0 vout out bias_buf afe_buf
 cwvout vout   0   10f
 cwout  out    0   20f
 cload  out    0   5p
