@@ -29,89 +29,113 @@ C {lab_pin.sym} 1620 -270 0 1 {name=l10 lab=vout}
 C {lab_pin.sym} 1580 -300 0 0 {name=l11 lab=ib}
 C {lab_pin.sym} 1620 -300 0 1 {name=l12 lab=vdd}
 T {4 x M8: 0.48 uA, VSD 0.29 V at the swing top, ss, 0 C} 1750 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -120 0 0 {name=M1 L=1 W=2000 nf=200 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -120 0 0 {name=M1 L=2 W=4000 nf=400 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -150 0 1 {name=l13 lab=tail}
 C {lab_pin.sym} 20 -90 0 1 {name=l14 lab=mirror}
 C {lab_pin.sym} -20 -120 0 0 {name=l15 lab=vn}
 C {lab_pin.sym} 20 -120 0 1 {name=l16 lab=tail}
-T {W/L 2000, 2000 um2: VSG 0.81 V at ss, 0 C, gm/Id 23, low flicker} 150 -130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -120 0 0 {name=M2 L=1 W=2000 nf=200 mult=1 model=pfet_01v8 spiceprefix=X}
+T {W/L 2000 at L 2, 8000 um2: gm/Id 22, half the flicker of L 1 for 17 pF on vp and vn} 150 -130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -120 0 0 {name=M2 L=2 W=4000 nf=400 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -150 0 1 {name=l17 lab=tail}
 C {lab_pin.sym} 820 -90 0 1 {name=l18 lab=stage1}
 C {lab_pin.sym} 780 -120 0 0 {name=l19 lab=vp}
 C {lab_pin.sym} 820 -120 0 1 {name=l20 lab=tail}
-T {W/L 2000, 2000 um2: VSG 0.81 V at ss, 0 C, gm/Id 23, low flicker} 950 -130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 60 0 0 {name=M3A L=20 W=12.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 30 0 1 {name=l21 lab=mirror}
-C {lab_pin.sym} 20 90 0 1 {name=l22 lab=mirror_1}
-C {lab_pin.sym} -20 60 0 0 {name=l23 lab=mirror}
-C {lab_pin.sym} 20 60 0 1 {name=l24 lab=vss}
-T {load unit 250 um2, L 20 (kit maximum): 5 in series, L 100, for flicker} 150 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 180 0 0 {name=M3B L=20 W=12.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 150 0 1 {name=l25 lab=mirror_1}
-C {lab_pin.sym} 20 210 0 1 {name=l26 lab=mirror_2}
-C {lab_pin.sym} -20 180 0 0 {name=l27 lab=mirror}
-C {lab_pin.sym} 20 180 0 1 {name=l28 lab=vss}
-T {load unit 250 um2, L 20 (kit maximum): 5 in series, L 100, for flicker} 150 170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M3C L=20 W=12.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 270 0 1 {name=l29 lab=mirror_2}
-C {lab_pin.sym} 20 330 0 1 {name=l30 lab=mirror_3}
-C {lab_pin.sym} -20 300 0 0 {name=l31 lab=mirror}
-C {lab_pin.sym} 20 300 0 1 {name=l32 lab=vss}
-T {load unit 250 um2, L 20 (kit maximum): 5 in series, L 100, for flicker} 150 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 420 0 0 {name=M3D L=20 W=12.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 390 0 1 {name=l33 lab=mirror_3}
-C {lab_pin.sym} 20 450 0 1 {name=l34 lab=mirror_4}
-C {lab_pin.sym} -20 420 0 0 {name=l35 lab=mirror}
-C {lab_pin.sym} 20 420 0 1 {name=l36 lab=vss}
-T {load unit 250 um2, L 20 (kit maximum): 5 in series, L 100, for flicker} 150 410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 540 0 0 {name=M3E L=20 W=12.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 510 0 1 {name=l37 lab=mirror_4}
-C {lab_pin.sym} 20 570 0 1 {name=l38 lab=vss}
-C {lab_pin.sym} -20 540 0 0 {name=l39 lab=mirror}
-C {lab_pin.sym} 20 540 0 1 {name=l40 lab=vss}
-T {load unit 250 um2, L 20 (kit maximum): 5 in series, L 100, for flicker} 150 530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 60 0 0 {name=M4A L=20 W=12.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 30 0 1 {name=l41 lab=stage1}
-C {lab_pin.sym} 820 90 0 1 {name=l42 lab=stage1_1}
-C {lab_pin.sym} 780 60 0 0 {name=l43 lab=mirror}
-C {lab_pin.sym} 820 60 0 1 {name=l44 lab=vss}
-T {load unit 250 um2, L 20 (kit maximum): 5 in series, L 100, for flicker} 950 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 180 0 0 {name=M4B L=20 W=12.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 150 0 1 {name=l45 lab=stage1_1}
-C {lab_pin.sym} 820 210 0 1 {name=l46 lab=stage1_2}
-C {lab_pin.sym} 780 180 0 0 {name=l47 lab=mirror}
-C {lab_pin.sym} 820 180 0 1 {name=l48 lab=vss}
-T {load unit 250 um2, L 20 (kit maximum): 5 in series, L 100, for flicker} 950 170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=M4C L=20 W=12.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 270 0 1 {name=l49 lab=stage1_2}
-C {lab_pin.sym} 820 330 0 1 {name=l50 lab=stage1_3}
-C {lab_pin.sym} 780 300 0 0 {name=l51 lab=mirror}
-C {lab_pin.sym} 820 300 0 1 {name=l52 lab=vss}
-T {load unit 250 um2, L 20 (kit maximum): 5 in series, L 100, for flicker} 950 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 420 0 0 {name=M4D L=20 W=12.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 390 0 1 {name=l53 lab=stage1_3}
-C {lab_pin.sym} 820 450 0 1 {name=l54 lab=stage1_4}
-C {lab_pin.sym} 780 420 0 0 {name=l55 lab=mirror}
-C {lab_pin.sym} 820 420 0 1 {name=l56 lab=vss}
-T {load unit 250 um2, L 20 (kit maximum): 5 in series, L 100, for flicker} 950 410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 540 0 0 {name=M4E L=20 W=12.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 510 0 1 {name=l57 lab=stage1_4}
-C {lab_pin.sym} 820 570 0 1 {name=l58 lab=vss}
-C {lab_pin.sym} 780 540 0 0 {name=l59 lab=mirror}
-C {lab_pin.sym} 820 540 0 1 {name=l60 lab=vss}
-T {load unit 250 um2, L 20 (kit maximum): 5 in series, L 100, for flicker} 950 530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 60 0 0 {name=M6 L=20 W=0.8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {W/L 2000 at L 2, 8000 um2: gm/Id 22, half the flicker of L 1 for 17 pF on vp and vn} 950 -130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 60 0 0 {name=M3A L=20 W=17.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 30 0 1 {name=l101 lab=mirror}
+C {lab_pin.sym} 20 90 0 1 {name=l102 lab=mirror_1}
+C {lab_pin.sym} -20 60 0 0 {name=l103 lab=mirror}
+C {lab_pin.sym} 20 60 0 1 {name=l104 lab=vss}
+T {load unit 350 um2, L 20 (kit maximum): 7 in series for flicker, W/L 0.125 keeps the pair's margin} 150 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 180 0 0 {name=M3B L=20 W=17.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 150 0 1 {name=l105 lab=mirror_1}
+C {lab_pin.sym} 20 210 0 1 {name=l106 lab=mirror_2}
+C {lab_pin.sym} -20 180 0 0 {name=l107 lab=mirror}
+C {lab_pin.sym} 20 180 0 1 {name=l108 lab=vss}
+T {load unit 350 um2, L 20 (kit maximum): 7 in series for flicker, W/L 0.125 keeps the pair's margin} 150 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M3C L=20 W=17.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 270 0 1 {name=l109 lab=mirror_2}
+C {lab_pin.sym} 20 330 0 1 {name=l110 lab=mirror_3}
+C {lab_pin.sym} -20 300 0 0 {name=l111 lab=mirror}
+C {lab_pin.sym} 20 300 0 1 {name=l112 lab=vss}
+T {load unit 350 um2, L 20 (kit maximum): 7 in series for flicker, W/L 0.125 keeps the pair's margin} 150 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 420 0 0 {name=M3D L=20 W=17.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 390 0 1 {name=l113 lab=mirror_3}
+C {lab_pin.sym} 20 450 0 1 {name=l114 lab=mirror_4}
+C {lab_pin.sym} -20 420 0 0 {name=l115 lab=mirror}
+C {lab_pin.sym} 20 420 0 1 {name=l116 lab=vss}
+T {load unit 350 um2, L 20 (kit maximum): 7 in series for flicker, W/L 0.125 keeps the pair's margin} 150 410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 540 0 0 {name=M3E L=20 W=17.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 510 0 1 {name=l117 lab=mirror_4}
+C {lab_pin.sym} 20 570 0 1 {name=l118 lab=mirror_5}
+C {lab_pin.sym} -20 540 0 0 {name=l119 lab=mirror}
+C {lab_pin.sym} 20 540 0 1 {name=l120 lab=vss}
+T {load unit 350 um2, L 20 (kit maximum): 7 in series for flicker, W/L 0.125 keeps the pair's margin} 150 530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 660 0 0 {name=M3F L=20 W=17.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 630 0 1 {name=l121 lab=mirror_5}
+C {lab_pin.sym} 20 690 0 1 {name=l122 lab=mirror_6}
+C {lab_pin.sym} -20 660 0 0 {name=l123 lab=mirror}
+C {lab_pin.sym} 20 660 0 1 {name=l124 lab=vss}
+T {load unit 350 um2, L 20 (kit maximum): 7 in series for flicker, W/L 0.125 keeps the pair's margin} 150 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 780 0 0 {name=M3G L=20 W=17.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 750 0 1 {name=l125 lab=mirror_6}
+C {lab_pin.sym} 20 810 0 1 {name=l126 lab=vss}
+C {lab_pin.sym} -20 780 0 0 {name=l127 lab=mirror}
+C {lab_pin.sym} 20 780 0 1 {name=l128 lab=vss}
+T {load unit 350 um2, L 20 (kit maximum): 7 in series for flicker, W/L 0.125 keeps the pair's margin} 150 770 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 60 0 0 {name=M4A L=20 W=17.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 30 0 1 {name=l129 lab=stage1}
+C {lab_pin.sym} 820 90 0 1 {name=l130 lab=stage1_1}
+C {lab_pin.sym} 780 60 0 0 {name=l131 lab=mirror}
+C {lab_pin.sym} 820 60 0 1 {name=l132 lab=vss}
+T {load unit 350 um2, L 20 (kit maximum): 7 in series for flicker, W/L 0.125 keeps the pair's margin} 950 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 180 0 0 {name=M4B L=20 W=17.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 150 0 1 {name=l133 lab=stage1_1}
+C {lab_pin.sym} 820 210 0 1 {name=l134 lab=stage1_2}
+C {lab_pin.sym} 780 180 0 0 {name=l135 lab=mirror}
+C {lab_pin.sym} 820 180 0 1 {name=l136 lab=vss}
+T {load unit 350 um2, L 20 (kit maximum): 7 in series for flicker, W/L 0.125 keeps the pair's margin} 950 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=M4C L=20 W=17.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 270 0 1 {name=l137 lab=stage1_2}
+C {lab_pin.sym} 820 330 0 1 {name=l138 lab=stage1_3}
+C {lab_pin.sym} 780 300 0 0 {name=l139 lab=mirror}
+C {lab_pin.sym} 820 300 0 1 {name=l140 lab=vss}
+T {load unit 350 um2, L 20 (kit maximum): 7 in series for flicker, W/L 0.125 keeps the pair's margin} 950 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 420 0 0 {name=M4D L=20 W=17.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 390 0 1 {name=l141 lab=stage1_3}
+C {lab_pin.sym} 820 450 0 1 {name=l142 lab=stage1_4}
+C {lab_pin.sym} 780 420 0 0 {name=l143 lab=mirror}
+C {lab_pin.sym} 820 420 0 1 {name=l144 lab=vss}
+T {load unit 350 um2, L 20 (kit maximum): 7 in series for flicker, W/L 0.125 keeps the pair's margin} 950 410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 540 0 0 {name=M4E L=20 W=17.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 510 0 1 {name=l145 lab=stage1_4}
+C {lab_pin.sym} 820 570 0 1 {name=l146 lab=stage1_5}
+C {lab_pin.sym} 780 540 0 0 {name=l147 lab=mirror}
+C {lab_pin.sym} 820 540 0 1 {name=l148 lab=vss}
+T {load unit 350 um2, L 20 (kit maximum): 7 in series for flicker, W/L 0.125 keeps the pair's margin} 950 530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 660 0 0 {name=M4F L=20 W=17.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 630 0 1 {name=l149 lab=stage1_5}
+C {lab_pin.sym} 820 690 0 1 {name=l150 lab=stage1_6}
+C {lab_pin.sym} 780 660 0 0 {name=l151 lab=mirror}
+C {lab_pin.sym} 820 660 0 1 {name=l152 lab=vss}
+T {load unit 350 um2, L 20 (kit maximum): 7 in series for flicker, W/L 0.125 keeps the pair's margin} 950 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 780 0 0 {name=M4G L=20 W=17.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 750 0 1 {name=l153 lab=stage1_6}
+C {lab_pin.sym} 820 810 0 1 {name=l154 lab=vss}
+C {lab_pin.sym} 780 780 0 0 {name=l155 lab=mirror}
+C {lab_pin.sym} 820 780 0 1 {name=l156 lab=vss}
+T {load unit 350 um2, L 20 (kit maximum): 7 in series for flicker, W/L 0.125 keeps the pair's margin} 950 770 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 60 0 0 {name=M6 L=20 W=0.95 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 30 0 1 {name=l61 lab=vout}
 C {lab_pin.sym} 1620 90 0 1 {name=l62 lab=vss}
 C {lab_pin.sym} 1580 60 0 0 {name=l63 lab=stage1}
 C {lab_pin.sym} 1620 60 0 1 {name=l64 lab=vss}
-T {W/L 0.32 x load stack: 0.48 uA at the mirror VGS} 1750 50 0 0 0.2 0.2 {}
+T {0.48 uA at the mirror VGS: stage1 within 10 mV of mirror} 1750 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1600 260 0 0 {name=R1 W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 230 0 1 {name=l65 lab=stage1}
 C {lab_pin.sym} 1600 290 0 1 {name=l66 lab=comp}
 C {lab_pin.sym} 1580 260 0 0 {name=l67 lab=vss}
-T {Rz 200 kohm, 1.4 / gm6: zero in the left half-plane} 1750 250 0 0 0.2 0.2 {}
+T {Rz 200 kohm, 0.6 / gm6: right half-plane zero pushed to 0.4 MHz} 1750 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 420 0 0 {name=C1 model=cap_mim_m3_1 W=38.6 L=38.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1600 390 0 1 {name=l68 lab=comp}
 C {lab_pin.sym} 1600 450 0 1 {name=l69 lab=vout}

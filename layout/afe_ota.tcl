@@ -105,8 +105,8 @@ proc draw_afe_ota {} {
     box values 0 0 0 0
 
     # Floorplan
-    set row_fingers 96         ;# vdd rows no longer than the pair rows
-    set pair_pieces 8          ;# pieces a side, ABBA and BAAB rows
+    set row_fingers 168        ;# vdd rows no longer than the load row
+    set pair_pieces 16         ;# pieces a side, ABBA and BAAB rows
     set x_left      4.0
     set x_ib        1.0        ;# ib, vn trunks (metal1)
     set x_vp        2.2
@@ -122,7 +122,16 @@ proc draw_afe_ota {} {
         set finger($name) [expr {[device_param $devices $name w] / $nf($name)}]
         set len($name)    [device_param $devices $name l]
     }
-    set load_units {M3A M4A M3B M4B M3C M4C M3D M4D M3E M4E}
+    # Load units interleaved M3A M4A M3B M4B ..., each chain of odd length
+    set load_units {}
+    foreach letter {A B C D E F G H I J K L M} {
+        if {![dict exists $devices M3$letter]} break
+        lappend load_units M3$letter M4$letter
+    }
+    set per_chain [expr {[llength $load_units] / 2}]
+    if {$per_chain % 2 == 0} {
+        error "afe_ota: load chains of $per_chain units, the layout needs an odd count"
+    }
     foreach name $load_units {
         set finger($name) [device_param $devices $name w]
         set len($name)    [device_param $devices $name l]
@@ -142,7 +151,7 @@ proc draw_afe_ota {} {
     # --------------------------------------------------------------
     # Mirror load and second stage (substrate, units turned upright)
     # --------------------------------------------------------------
-    # Units from right to left: M3A M4A M3B ... M4E, so that the
+    # Units from right to left: M3A M4A M3B ..., so that the
     # diode and the stage1 drain sit next to the trunks. Each series
     # chain alternates its drain between top and bottom strips, so the
     # links skip one unit and need two tracks a side.
@@ -185,32 +194,24 @@ proc draw_afe_ota {} {
             [expr {$ux($k) - $pad_off + 0.115}] [expr {$unit_yc + $pad_half}]
     }
 
-    # Strip stubs and series links
-    unit_stub top    $ux(2) -3 $strip_top $track_top(1)
-    unit_stub top    $ux(4)  3 $strip_top $track_top(1)
-    unit_stub top    $ux(6) -3 $strip_top $track_top(1)
-    unit_stub top    $ux(8)  3 $strip_top $track_top(1)
-    unit_stub top    $ux(3) -3 $strip_top $track_top(2)
-    unit_stub top    $ux(5)  3 $strip_top $track_top(2)
-    unit_stub top    $ux(7) -3 $strip_top $track_top(2)
-    unit_stub top    $ux(9)  3 $strip_top $track_top(2)
-    ota_track $track_top(1) [expr {$ux(4) + 3}] [expr {$ux(2) - 3}]
-    ota_track $track_top(1) [expr {$ux(8) + 3}] [expr {$ux(6) - 3}]
-    ota_track $track_top(2) [expr {$ux(5) + 3}] [expr {$ux(3) - 3}]
-    ota_track $track_top(2) [expr {$ux(9) + 3}] [expr {$ux(7) - 3}]
-
-    unit_stub bottom $ux(0) -3 $strip_bot $track_bottom(1)
-    unit_stub bottom $ux(2)  3 $strip_bot $track_bottom(1)
-    unit_stub bottom $ux(4) -3 $strip_bot $track_bottom(1)
-    unit_stub bottom $ux(6)  3 $strip_bot $track_bottom(1)
-    unit_stub bottom $ux(1) -3 $strip_bot $track_bottom(2)
-    unit_stub bottom $ux(3)  3 $strip_bot $track_bottom(2)
-    unit_stub bottom $ux(5) -3 $strip_bot $track_bottom(2)
-    unit_stub bottom $ux(7)  3 $strip_bot $track_bottom(2)
-    ota_track $track_bottom(1) [expr {$ux(2) + 3}] [expr {$ux(0) - 3}]
-    ota_track $track_bottom(1) [expr {$ux(6) + 3}] [expr {$ux(4) - 3}]
-    ota_track $track_bottom(2) [expr {$ux(3) + 3}] [expr {$ux(1) - 3}]
-    ota_track $track_bottom(2) [expr {$ux(7) + 3}] [expr {$ux(5) - 3}]
+    # Strip stubs and series links, bottom and top in turn along a chain
+    for {set j 0} {$j < $per_chain - 1} {incr j} {
+        foreach chain {0 1} {
+            set a [expr {2 * $j + $chain}]
+            set b [expr {$a + 2}]
+            set level [expr {$chain + 1}]
+            if {$j % 2} {
+                unit_stub top $ux($a) -3 $strip_top $track_top($level)
+                unit_stub top $ux($b)  3 $strip_top $track_top($level)
+                ota_track $track_top($level) [expr {$ux($b) + 3}] [expr {$ux($a) - 3}]
+            } else {
+                unit_stub bottom $ux($a) -3 $strip_bot $track_bottom($level)
+                unit_stub bottom $ux($b)  3 $strip_bot $track_bottom($level)
+                ota_track $track_bottom($level) [expr {$ux($b) + 3}] [expr {$ux($a) - 3}]
+            }
+        }
+    }
+    set last_units [list [expr {$count - 2}] [expr {$count - 1}]]
 
     # Second stage M6 right of the load
     set m6_w [expr {$finger(M6) + 0.88}]
@@ -268,19 +269,19 @@ proc draw_afe_ota {} {
     ota_track $line_vout [expr {$m6_xc - 0.2}] [expr {$x_vout + 1.0}]
     ota_via v2 [expr {$x_vout + 0.5}] $mid_vout 0.6 0.6
 
-    # Sources of M3E, M4E and M6 to the vss rail
+    # Sources of the last units and M6 to the vss rail
     set m6_bottom [expr {$unit_yc - $strip_off - 0.115}]
     ota_paint m1 [expr {$m6_xc - 0.16}] [lindex $track_bottom(3) 0] [expr {$m6_xc + 0.16}] $m6_bottom
     ota_via v1 $m6_xc [expr {[lindex $track_bottom(3) 0] + 0.4}]
-    foreach k {8 9} {
+    foreach k $last_units {
         ota_paint m1 [expr {$ux($k) - 0.5}] 0.5 [expr {$ux($k) + 0.5}] $strip_bot
         ota_via v1 $ux($k) [expr {[lindex $track_bottom(3) 0] + 0.4}]
     }
-    ota_track $track_bottom(3) [expr {$ux(9) - 0.2}] [expr {$m6_xc + 0.2}]
+    ota_track $track_bottom(3) [expr {$ux([lindex $last_units 1]) - 0.2}] [expr {$m6_xc + 0.2}]
 
     # Substrate taps above and below the load, within the latch-up
     # distance of every unit. They run in local interconnect under the
-    # metal1 stubs and reach vss only at the M3E and M4E stubs.
+    # metal1 stubs and reach vss only at the last units' stubs.
     set tap_x0 [expr {$x_left - 1.6}]
     set tap_x1 [expr {$m6_x + $m6_w}]
     set tap_low  [expr {$unit_y - 0.4}]
@@ -288,7 +289,7 @@ proc draw_afe_ota {} {
     ota_tap p $tap_x0 $tap_x1 $tap_low 0
     ota_tap p $tap_x0 $tap_x1 $tap_high 0
     ota_paint li [expr {$tap_x0 - 0.08}] $tap_low [expr {$tap_x0 + 0.25}] $tap_high
-    foreach k {8 9} {
+    foreach k $last_units {
         ota_paint mcon [expr {$ux($k) - 0.3}] [expr {$tap_low - 0.085}] [expr {$ux($k) + 0.3}] [expr {$tap_low + 0.085}]
     }
 

@@ -80,7 +80,7 @@ def bench_ac(options):
 # Device totals in ngspice's integrated noise plot, by block
 NOISE_GROUPS = {
     "pair":       (r"\.xota\.xm[12]\.",),
-    "load":       (r"\.xota\.xm[34][a-e]\.",),
+    "load":       (r"\.xota\.xm[34][a-g]\.",),
     "pseudo":     (r"\.xpr\.xm(ra|rb|fa|fb)\.",),
     "electrodes": (r"^rep$", r"^ren$"),
 }

@@ -261,7 +261,8 @@ def noise_totals(scale):
     return {
         pair: 3.0 * scale, pair + ".1overf": 2.9 * scale,
         "m.xdut.xcore.xota.xm2.msky130_fd_pr__pfet_01v8": 4.0 * scale,
-        "m.xdut.xcore.xota.xm3a.msky130_fd_pr__nfet_01v8": 1.0 * scale,
+        "m.xdut.xcore.xota.xm3a.msky130_fd_pr__nfet_01v8": 0.6 * scale,
+        "m.xdut.xcore.xota.xm4g.msky130_fd_pr__nfet_01v8": 0.8 * scale,
         "m.xdut.xcore.xpr.xmfb.msky130_fd_pr__nfet_01v8": 0.5 * scale,
         "rep": 0.2 * scale, "rep_thermal": 0.2 * scale,
         "m.xdut.xbuf.xm5.msky130_fd_pr__nfet_01v8": 0.1 * scale,

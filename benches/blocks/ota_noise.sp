@@ -63,14 +63,14 @@ end
 
 * Load stacks
 let load_density = 0 * inoise_spectrum
-foreach source onoise.m.xdut.xm3a.msky130_fd_pr__nfet_01v8 onoise.m.xdut.xm3b.msky130_fd_pr__nfet_01v8 onoise.m.xdut.xm3c.msky130_fd_pr__nfet_01v8 onoise.m.xdut.xm3d.msky130_fd_pr__nfet_01v8 onoise.m.xdut.xm3e.msky130_fd_pr__nfet_01v8 onoise.m.xdut.xm4a.msky130_fd_pr__nfet_01v8 onoise.m.xdut.xm4b.msky130_fd_pr__nfet_01v8 onoise.m.xdut.xm4c.msky130_fd_pr__nfet_01v8 onoise.m.xdut.xm4d.msky130_fd_pr__nfet_01v8 onoise.m.xdut.xm4e.msky130_fd_pr__nfet_01v8
+foreach source onoise.m.xdut.xm3a.msky130_fd_pr__nfet_01v8 onoise.m.xdut.xm3b.msky130_fd_pr__nfet_01v8 onoise.m.xdut.xm3c.msky130_fd_pr__nfet_01v8 onoise.m.xdut.xm3d.msky130_fd_pr__nfet_01v8 onoise.m.xdut.xm3e.msky130_fd_pr__nfet_01v8 onoise.m.xdut.xm3f.msky130_fd_pr__nfet_01v8 onoise.m.xdut.xm3g.msky130_fd_pr__nfet_01v8 onoise.m.xdut.xm4a.msky130_fd_pr__nfet_01v8 onoise.m.xdut.xm4b.msky130_fd_pr__nfet_01v8 onoise.m.xdut.xm4c.msky130_fd_pr__nfet_01v8 onoise.m.xdut.xm4d.msky130_fd_pr__nfet_01v8 onoise.m.xdut.xm4e.msky130_fd_pr__nfet_01v8 onoise.m.xdut.xm4f.msky130_fd_pr__nfet_01v8 onoise.m.xdut.xm4g.msky130_fd_pr__nfet_01v8
   let part = $source
   let load_density = load_density + part * part
 end
 
 * Load stacks, flicker
 let load_flicker_density = 0 * inoise_spectrum
-foreach source onoise.m.xdut.xm3a.msky130_fd_pr__nfet_01v8.1overf onoise.m.xdut.xm3b.msky130_fd_pr__nfet_01v8.1overf onoise.m.xdut.xm3c.msky130_fd_pr__nfet_01v8.1overf onoise.m.xdut.xm3d.msky130_fd_pr__nfet_01v8.1overf onoise.m.xdut.xm3e.msky130_fd_pr__nfet_01v8.1overf onoise.m.xdut.xm4a.msky130_fd_pr__nfet_01v8.1overf onoise.m.xdut.xm4b.msky130_fd_pr__nfet_01v8.1overf onoise.m.xdut.xm4c.msky130_fd_pr__nfet_01v8.1overf onoise.m.xdut.xm4d.msky130_fd_pr__nfet_01v8.1overf onoise.m.xdut.xm4e.msky130_fd_pr__nfet_01v8.1overf
+foreach source onoise.m.xdut.xm3a.msky130_fd_pr__nfet_01v8.1overf onoise.m.xdut.xm3b.msky130_fd_pr__nfet_01v8.1overf onoise.m.xdut.xm3c.msky130_fd_pr__nfet_01v8.1overf onoise.m.xdut.xm3d.msky130_fd_pr__nfet_01v8.1overf onoise.m.xdut.xm3e.msky130_fd_pr__nfet_01v8.1overf onoise.m.xdut.xm3f.msky130_fd_pr__nfet_01v8.1overf onoise.m.xdut.xm3g.msky130_fd_pr__nfet_01v8.1overf onoise.m.xdut.xm4a.msky130_fd_pr__nfet_01v8.1overf onoise.m.xdut.xm4b.msky130_fd_pr__nfet_01v8.1overf onoise.m.xdut.xm4c.msky130_fd_pr__nfet_01v8.1overf onoise.m.xdut.xm4d.msky130_fd_pr__nfet_01v8.1overf onoise.m.xdut.xm4e.msky130_fd_pr__nfet_01v8.1overf onoise.m.xdut.xm4f.msky130_fd_pr__nfet_01v8.1overf onoise.m.xdut.xm4g.msky130_fd_pr__nfet_01v8.1overf
   let part = $source
   let load_flicker_density = load_flicker_density + part * part
 end
