@@ -296,3 +296,77 @@ and the fix now in the design or the benches.
   because it carries the first stage's Miller capacitance (15.5 pF at
   100 Hz), which a railed stage lacks. The model now leaves the rail
   5 ms after the channel, with 412 mV at most and 37 mV rms between them.
+
+NN. Input pair at L 3 um no quieter in the channel
+==================================================
+
+- Failure: at W/L 2000 the OTA block's input noise at tt fell from
+  1.66 uVrms at L 1 um to 1.44 at L 1.5 um, 1.34 at L 2 um and 1.26 at
+  L 3 um (ota_noise, schematic), but the charge into vp for a 40 mV step
+  rose from 6.0 to 10.6, 16.4 and 31.7 pF (ota_open).
+- Cause: every OTA term reaches the input multiplied by
+  (Cin + Cf + Cp)/Cin. At L 2 um the channel shows that factor at 1.18
+  (pair 1.16 uVrms in noise_blocks against 0.99 in ota_noise, tt), and at
+  L 3 um the gate area alone takes it to about 1.38, which cancels the
+  lower flicker. L 3 um was not run in the channel.
+- Fix: L 2 um and W 4000 um a device (8000 um2), the same input noise as
+  L 1.5 um after the factor, with half the flicker of L 1 um.
+
+NN. Wider mirror load no quieter
+================================
+
+- Failure: with the pair at L 2 um and the load at five L 20 um units a
+  side, units of W 25 and 50 um left the load's input noise at 0.905 and
+  0.907 uVrms against 0.909 at W 12.5 um (ota_noise, tt). Units of
+  W 6.25 um gave 0.929 uVrms and took M2's margin to 198 mV at tt.
+- Cause: the wider load's flicker fell (0.68 and 0.62 uVrms against 0.75)
+  but its thermal noise rose with its gm by about as much. In strong
+  inversion the input-referred load flicker goes with gm^2/(W L), which
+  the width alone hardly changes.
+- Fix: a longer load at the same W/L (next entry).
+
+NN. Load of nine or eleven units costs the pair's margin
+========================================================
+
+- Failure: nine and eleven units of W 12.5 um a side brought the OTA
+  block to 1.16 and 1.13 uVrms at tt, but lifted the mirror by 115 and
+  163 mV, leaving M2 214 and 198 mV of margin at tt, and the phase margin
+  at the channel's feedback factor fell to 69 and 64 deg. Nine units of
+  W 22.5 um held the mirror and gave 1.18 uVrms with 70 deg, but need a
+  load row 432 um wide, more than afe_pr's 416 um, which would take the
+  OTA to about 0.11 mm2 at its present height. These ran the ota_noise
+  and ota_open decks on an edited copy of the OTA's netlist.
+- Cause: a lower W/L raises the load's VGS one for one in the pair's
+  headroom, and the load's gate capacitance on the mirror node brings
+  its pole-zero pair towards the loop's crossover.
+- Fix: seven units of W 17.5 um a side (L 140 um, W/L 0.125 as before).
+  The mirror stays at 0.855 V at tt, the OTA block gives 1.23 uVrms and
+  the load 0.85 uVrms in the channel (0.92 before), and the pair keeps
+  258 mV at ss_hot (op, schematic).
+
+NN. Second stage at the load's density sat high
+===============================================
+
+- Failure: M6 sized for 0.48 uA at the load's current density (W 0.8 um,
+  L 20 um) left stage1 29 mV above the mirror at tt and 41 mV at ss_hot,
+  so M2 kept 221 mV of margin at ss_hot against 262 mV for M1.
+- Cause: at 0.8 um the narrow-width effect of nfet_01v8 raises its
+  threshold, so M6 is weaker than its W/L says.
+- Fix: W 0.95 um, set in ota_open. stage1 now sits within 23 mV of the
+  mirror at every corner (3 mV at tt), and the OTA's offset in ota_open
+  is 4 to 50 uV.
+
+NN. Noise efficiency above 4.0 at the cold corners
+==================================================
+
+- Failure: with 4.54 to 4.68 uA of supply current the in-band NEF
+  (0.5 Hz to 1 kHz, electrodes removed) is 3.87 at tt, 3.44 at ss_hot
+  and 3.60 at ff_hot, but 4.12 at ss_cold and 4.31 at ff_cold (noise
+  bench on the extracted core, electrode share from noise_blocks).
+- Cause: NEF is normalised by UT times 4kT, which goes with the square
+  of the absolute temperature and is 37 % lower at 0 C than at 70 C,
+  while the pair's and load's flicker, about half of the amplifier's
+  noise power at tt, does not fall with temperature.
+- Fix: none within the OTA's 0.08 mm2. Every corner is under 4.5. A
+  further cut needs less flicker at the same gate capacitance on vp and
+  vn, which the chopped mode is planned for.
