@@ -334,8 +334,12 @@ NN. Load of nine or eleven units costs the pair's margin
   at the channel's feedback factor fell to 69 and 64 deg. Nine units of
   W 22.5 um held the mirror and gave 1.18 uVrms with 70 deg, but need a
   load row 432 um wide, more than afe_pr's 416 um, which would take the
-  OTA to about 0.11 mm2 at its present height. These ran the ota_noise
-  and ota_open decks on an edited copy of the OTA's netlist.
+  OTA to about 0.11 mm2 at its present height. Nine units of W 17.5 and
+  15 um, tried later against the cold corners' noise efficiency, cut the
+  block's noise by only 5 % at ff_cold (1.16 against 1.22 uVrms), which
+  leaves NEF near 4.1 there, and took M1 to 210 and 176 mV at ss_hot.
+  These ran the ota_noise and ota_open decks on an edited copy of the
+  OTA's netlist.
 - Cause: a lower W/L raises the load's VGS one for one in the pair's
   headroom, and the load's gate capacitance on the mirror node brings
   its pole-zero pair towards the loop's crossover.
