@@ -20,8 +20,8 @@ xdut   vdd 0 vp vn vout ib afe_ota
 * ------------------------------------------------------------------
 * afe_bias and afe_buf run from their own supply, so i(vdd) is the
 * OTA's current alone.
-xbias  vddbuf 0 iref ib ib_pr ib_buf afe_bias
-xbuf   vddbuf 0 vout out ib_buf afe_buf
+xbias  vddbuf 0 iref ib ib_pr bias_buf afe_bias
+xbuf   vddbuf 0 vout out bias_buf afe_buf
 cwvout vout   0   10f
 cwout  out    0   20f
 cload  out    0   5p
@@ -63,14 +63,14 @@ end
 
 * Load stacks
 let load_density = 0 * inoise_spectrum
-foreach source onoise.m.xdut.xm3a.msky130_fd_pr__nfet_01v8 onoise.m.xdut.xm3b.msky130_fd_pr__nfet_01v8 onoise.m.xdut.xm3c.msky130_fd_pr__nfet_01v8 onoise.m.xdut.xm3d.msky130_fd_pr__nfet_01v8 onoise.m.xdut.xm3e.msky130_fd_pr__nfet_01v8 onoise.m.xdut.xm4a.msky130_fd_pr__nfet_01v8 onoise.m.xdut.xm4b.msky130_fd_pr__nfet_01v8 onoise.m.xdut.xm4c.msky130_fd_pr__nfet_01v8 onoise.m.xdut.xm4d.msky130_fd_pr__nfet_01v8 onoise.m.xdut.xm4e.msky130_fd_pr__nfet_01v8
+foreach source onoise.m.xdut.xm3a.msky130_fd_pr__nfet_01v8 onoise.m.xdut.xm3b.msky130_fd_pr__nfet_01v8 onoise.m.xdut.xm3c.msky130_fd_pr__nfet_01v8 onoise.m.xdut.xm3d.msky130_fd_pr__nfet_01v8 onoise.m.xdut.xm3e.msky130_fd_pr__nfet_01v8 onoise.m.xdut.xm3f.msky130_fd_pr__nfet_01v8 onoise.m.xdut.xm3g.msky130_fd_pr__nfet_01v8 onoise.m.xdut.xm4a.msky130_fd_pr__nfet_01v8 onoise.m.xdut.xm4b.msky130_fd_pr__nfet_01v8 onoise.m.xdut.xm4c.msky130_fd_pr__nfet_01v8 onoise.m.xdut.xm4d.msky130_fd_pr__nfet_01v8 onoise.m.xdut.xm4e.msky130_fd_pr__nfet_01v8 onoise.m.xdut.xm4f.msky130_fd_pr__nfet_01v8 onoise.m.xdut.xm4g.msky130_fd_pr__nfet_01v8
   let part = $source
   let load_density = load_density + part * part
 end
 
 * Load stacks, flicker
 let load_flicker_density = 0 * inoise_spectrum
-foreach source onoise.m.xdut.xm3a.msky130_fd_pr__nfet_01v8.1overf onoise.m.xdut.xm3b.msky130_fd_pr__nfet_01v8.1overf onoise.m.xdut.xm3c.msky130_fd_pr__nfet_01v8.1overf onoise.m.xdut.xm3d.msky130_fd_pr__nfet_01v8.1overf onoise.m.xdut.xm3e.msky130_fd_pr__nfet_01v8.1overf onoise.m.xdut.xm4a.msky130_fd_pr__nfet_01v8.1overf onoise.m.xdut.xm4b.msky130_fd_pr__nfet_01v8.1overf onoise.m.xdut.xm4c.msky130_fd_pr__nfet_01v8.1overf onoise.m.xdut.xm4d.msky130_fd_pr__nfet_01v8.1overf onoise.m.xdut.xm4e.msky130_fd_pr__nfet_01v8.1overf
+foreach source onoise.m.xdut.xm3a.msky130_fd_pr__nfet_01v8.1overf onoise.m.xdut.xm3b.msky130_fd_pr__nfet_01v8.1overf onoise.m.xdut.xm3c.msky130_fd_pr__nfet_01v8.1overf onoise.m.xdut.xm3d.msky130_fd_pr__nfet_01v8.1overf onoise.m.xdut.xm3e.msky130_fd_pr__nfet_01v8.1overf onoise.m.xdut.xm3f.msky130_fd_pr__nfet_01v8.1overf onoise.m.xdut.xm3g.msky130_fd_pr__nfet_01v8.1overf onoise.m.xdut.xm4a.msky130_fd_pr__nfet_01v8.1overf onoise.m.xdut.xm4b.msky130_fd_pr__nfet_01v8.1overf onoise.m.xdut.xm4c.msky130_fd_pr__nfet_01v8.1overf onoise.m.xdut.xm4d.msky130_fd_pr__nfet_01v8.1overf onoise.m.xdut.xm4e.msky130_fd_pr__nfet_01v8.1overf onoise.m.xdut.xm4f.msky130_fd_pr__nfet_01v8.1overf onoise.m.xdut.xm4g.msky130_fd_pr__nfet_01v8.1overf
   let part = $source
   let load_flicker_density = load_flicker_density + part * part
 end
