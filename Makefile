@@ -19,6 +19,10 @@ BENCHES    := ac noise thd psrr power function loop startup sampling
 BLOCKS     := ota_open ota_noise pr_element replica_loop bias_out buf_load
 SHORT      := ota_open bias_out buf_load pr_element replica_loop
 CORNERS    := tt ss_cold ss_hot ff_cold ff_hot
+CORNER_SET := tt,ss_cold,ss_hot,ff_cold,ff_hot
+CROSSED    := $(SHORT) ac thd startup sampling
+STUDY      := build/study
+JOBS       ?= 4
 
 .PHONY: all setup netlist layout model results test signoff pending blocks op gmin \
         abstol noise-blocks step startup-low crossings margin mismatch-hot ecg \
@@ -130,9 +134,7 @@ layout-%: netlist
 # ------------------------------------------------------------------
 
 blocks: setup netlist layout
-	@for bench in $(BLOCKS); do \
-	    for corner in $(CORNERS); do $(SIM) $$bench --corner $$corner --samples 0 | head -1; done; \
-	done
+	$(SIM) $(BLOCKS) --corner $(CORNER_SET) --samples 0 -j $(JOBS) --out $(STUDY)/blocks | grep -v '^row'
 
 # Studies that probe devices by their schematic names
 op: setup netlist layout
@@ -166,13 +168,12 @@ build/study/crossings.toml: $(CONFIG) studies/crossing_corners.toml
 	cat $^ > $@
 
 crossings: setup netlist layout build/study/crossings.toml
-	@for bench in $(SHORT) ac thd startup; do \
-	    $(SIM) $$bench --corner ff_hot --at vdd=1.62 --samples 0 | head -1; \
-	    $(SIM) $$bench --corner ss_cold --at vdd=1.98 --samples 0 | head -1; \
-	    for corner in ss_cold_passives_low ff_hot_passives_high; do \
-	        signoff sim build/study/crossings.toml $$bench --corner $$corner --samples 0 | head -1; \
-	    done; \
-	done
+	$(SIM) $(CROSSED) --corner ff_hot --at vdd=1.62 --samples 0 -j $(JOBS) \
+	    --out $(STUDY)/cross_ff_hot_1v62 | grep -v '^row'
+	$(SIM) $(CROSSED) --corner ss_cold --at vdd=1.98 --samples 0 -j $(JOBS) \
+	    --out $(STUDY)/cross_ss_cold_1v98 | grep -v '^row'
+	signoff sim build/study/crossings.toml $(CROSSED) --corner ss_cold_passives_low,ff_hot_passives_high \
+	    --samples 0 -j $(JOBS) --out $(STUDY)/cross_passives | grep -v '^row'
 	@$(MAKE) --no-print-directory margin
 
 # The element beyond the range's edge, at ff, 1.98 V and 85 C
