@@ -66,46 +66,63 @@ C {lab_pin.sym} 1380 -700 0 1 {name=l28 lab=vss}
 T {diode, the same device as each sink} 1400 -650 0 0 0.2 0.2 {}
 T {------------------------------------------------------------------
 Settle boost} 1800 -940 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1860 -800 0 0 {name=MBV L=4 W=0.84 nf=1 mult=600 ad='W*0.145' as='W*0.145' pd='W+0.29' ps='W+0.29' model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1860 -800 0 0 {name=MBV L=1 W=0.84 nf=1 mult=100 ad='W*0.145' as='W*0.145' pd='W+0.29' ps='W+0.29' model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1880 -830 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} 1840 -800 0 0 {name=l30 lab=boost_gate}
 C {lab_pin.sym} 1880 -770 0 1 {name=l31 lab=dv}
 C {lab_pin.sym} 1880 -800 0 1 {name=l32 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2160 -800 0 0 {name=MBO L=4 W=0.84 nf=1 mult=600 ad='W*0.145' as='W*0.145' pd='W+0.29' ps='W+0.29' model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2160 -800 0 0 {name=MBO L=1 W=0.84 nf=1 mult=100 ad='W*0.145' as='W*0.145' pd='W+0.29' ps='W+0.29' model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2180 -830 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 2140 -800 0 0 {name=l34 lab=boost_gate}
 C {lab_pin.sym} 2180 -770 0 1 {name=l35 lab=do}
 C {lab_pin.sym} 2180 -800 0 1 {name=l36 lab=vdd}
-T {600 units of MREF, 100 nA, about 1000 times
-I_rep; the same finger as the reference, so
-the ratio tracks. Nothing sits in series with
+T {100 fingers of 0.84/1 um on shared diffusion:
+700 to 1220 times I_rep over the corners, where
+500 to 2000 is enough. L 1 does not track MREF,
+but it keeps the drain junction on dv near 2 %
+of I_rep at 70 C. Nothing sits in series with
 either drain, because the drains ride up to
-1.2 V at ss, 0 C with out at 0.75 V} 1900 -900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1860 -640 0 0 {name=MBU L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1880 -670 0 1 {name=l37 lab=vdd}
+1.2 V at ss, 0 C with out at 0.75 V} 1900 -920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1860 -640 0 0 {name=MBU L=1 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1880 -670 0 1 {name=l37 lab=boost_pull}
 C {lab_pin.sym} 1840 -640 0 0 {name=l38 lab=settle}
 C {lab_pin.sym} 1880 -610 0 1 {name=l39 lab=boost_gate}
 C {lab_pin.sym} 1880 -640 0 1 {name=l40 lab=vdd}
-T {boost off: gate at vdd
-while settle is low} 1900 -590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2160 -640 0 0 {name=MBN L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1660 -640 0 0 {name=MBL L=4 W=0.84 nf=1 mult=1 ad='W*0.145' as='W*0.145' pd='W+0.29' ps='W+0.29' model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1680 -670 0 1 {name=l109 lab=vdd}
+C {lab_pin.sym} 1640 -640 0 0 {name=l110 lab=ib}
+C {lab_pin.sym} 1680 -610 0 1 {name=l111 lab=boost_pull}
+C {lab_pin.sym} 1680 -640 0 1 {name=l112 lab=vdd}
+T {release: one unit of MREF (0.17 nA) pulls the
+boost gate to vdd through MBU, so the boost
+fades over about 2 ms and the gate lines fall
+monotonically; L 1 as MBN} 1640 -580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2160 -640 0 0 {name=MBN L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2180 -670 0 1 {name=l41 lab=boost_gate}
 C {lab_pin.sym} 2140 -640 0 0 {name=l42 lab=settle}
 C {lab_pin.sym} 2180 -610 0 1 {name=l43 lab=ib}
 C {lab_pin.sym} 2180 -640 0 1 {name=l44 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2360 -640 0 0 {name=MBP L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2360 -640 0 0 {name=MBP L=1 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2380 -670 0 1 {name=l45 lab=boost_gate}
 C {lab_pin.sym} 2340 -640 0 0 {name=l46 lab=settle_b}
 C {lab_pin.sym} 2380 -610 0 1 {name=l47 lab=ib}
 C {lab_pin.sym} 2380 -640 0 1 {name=l48 lab=vdd}
-T {transmission gate to ib while settle
-is high; minimum, it carries no DC} 2200 -590 0 0 0.2 0.2 {}
+T {transmission gate to ib while settle is high;
+L 1 keeps its leakage into ib under 0.001 % at
+70 C, where L 0.15 leaked 7 %} 2200 -580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2560 -800 0 0 {name=MINP L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2580 -830 0 1 {name=l49 lab=vdd}
 C {lab_pin.sym} 2580 -800 0 1 {name=l50 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2560 -700 0 0 {name=MINN L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2580 -670 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 2580 -700 0 1 {name=l52 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2560 -580 0 0 {name=MBC L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2580 -610 0 1 {name=l119 lab=vss}
+C {lab_pin.sym} 2540 -580 0 0 {name=l120 lab=boost_gate}
+C {lab_pin.sym} 2580 -550 0 1 {name=l121 lab=vss}
+C {lab_pin.sym} 2580 -580 0 1 {name=l122 lab=vss}
+T {0.5 pF on the boost gate, so the release
+does not rest on the boost's own gate charge} 2600 -540 0 0 0.2 0.2 {}
 N 2540 -800 2540 -750 {lab=settle}
 N 2540 -750 2540 -700 {lab=settle}
 N 2580 -770 2580 -750 {lab=settle_b}
@@ -165,6 +182,12 @@ C {lab_pin.sym} 1000 -250 0 1 {name=l72 lab=dv}
 C {lab_pin.sym} 1000 -190 0 1 {name=l73 lab=vcm}
 T {0.24 pF on the drain node, so the loop's
 unity gain sits well below the gate-line pole} 1040 -230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 -110 0 0 {name=CCV model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1160 -140 0 1 {name=l115 lab=gv}
+C {lab_pin.sym} 1160 -80 0 1 {name=l116 lab=dv}
+T {1 pF across the follower keeps the loop's
+phase margin at every boost current, so the
+short may open while the boost still runs} 1200 -110 0 0 0.2 0.2 {}
 T {------------------------------------------------------------------
 out-side replica loop} 1400 -520 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 -280 0 0 {name=MRO[95:0] L=3 W=0.5 nf=1 mult=2 ad='W*0.145' as='W*0.145' pd='W+0.29' ps='W+0.29' model=nfet_01v8 spiceprefix=X}
@@ -207,6 +230,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 -220 0 0 {name=CDO model=cap_mim_m3_1 W=1
 C {lab_pin.sym} 2000 -250 0 1 {name=l91 lab=do}
 C {lab_pin.sym} 2000 -190 0 1 {name=l92 lab=out}
 T {as CDV, returned to out} 2040 -230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2160 -110 0 0 {name=CCO model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2160 -140 0 1 {name=l117 lab=go}
+C {lab_pin.sym} 2160 -80 0 1 {name=l118 lab=do}
+T {as CCV} 2200 -120 0 0 0.2 0.2 {}
 T {------------------------------------------------------------------
 Pseudo-resistors} 400 -40 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 460 80 0 0 {name=MRA L=20 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}

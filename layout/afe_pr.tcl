@@ -19,7 +19,7 @@ namespace eval pr {
     variable manual       {vp vn mf mr sv so}
 
     # Trunks, left to right
-    variable trunk_nets   {vss settle ib settle_b boost_gate sink_gate vdd gv go dv do vcm out}
+    variable trunk_nets   {vss settle ib settle_b boost_gate boost_pull sink_gate vdd gv go dv do vcm out}
 
     # Layout state, set by draw_afe_pr
     variable devices      {}
@@ -452,13 +452,15 @@ proc draw_afe_pr {} {
     # Rows from the netlist sizes
     # --------------------------------------------------------------
 
-    # Substrate: follower sinks, their diode, boost gate switch
+    # Substrate: follower sinks, their diode, boost gate switch and
+    # the boost gate's capacitor
     set substrate [list [list \
         [pr::device MSKD vss sink_gate sink_gate] \
         [pr::device MSKV vss gv sink_gate] \
         [pr::device MSKO vss go sink_gate] \
         [pr::device MBN ib boost_gate settle] \
-        [pr::device MINN vss settle_b settle]]]
+        [pr::device MINN vss settle_b settle] \
+        [pr::device MBC vss vss boost_gate]]]
 
     # out pocket, top row first: the out-side half beside the vcm
     # pocket, so its mid node reaches MFA in a straight line
@@ -488,7 +490,8 @@ proc draw_afe_pr {} {
         [pr::device MSFV gv vdd dv] \
         [pr::device MDSV gv dv settle]] $x_pocket vcm]
 
-    # PMOS: boost rows of MBV and MBO interleaved about the reference
+    # PMOS: boost rows of MBV and MBO about the reference, the boost
+    # gate's pull-up and steering switch beside the first
     set probe    [pr::device MBV vdd dv boost_gate 1]
     set limit    [pr::row_fingers $probe $x_band vdd]
     set boost_v  [pr::split MBV vdd dv boost_gate $limit]
@@ -499,9 +502,7 @@ proc draw_afe_pr {} {
         [list [lindex $ref 0] \
               [pr::stack {MSV1 MSV2} {vdd sv dv} ib] \
               [pr::stack {MSO1 MSO2} {vdd so do} ib] \
-              [pr::device MBU vdd boost_gate settle] \
               [pr::device MINP vdd settle_b settle] \
-              [pr::device MBP boost_gate ib settle_b] \
               [pr::device MDPV dv gv settle_b] \
               [pr::device MDPO do go settle_b]] \
         [concat [lrange $ref 1 end] [list [pr::device MSKR vdd sink_gate ib]]]]
@@ -510,6 +511,10 @@ proc draw_afe_pr {} {
         if {$v ne ""} { lappend boost_rows [list $v] }
         if {$o ne ""} { lappend boost_rows [list $o] }
     }
+    set boost_rows [pr::pack $boost_rows [list \
+        [pr::device MBL vdd boost_pull ib] \
+        [pr::device MBU boost_pull boost_gate settle] \
+        [pr::device MBP boost_gate ib settle_b]] $x_band vdd]
     set middle [expr {[llength $boost_rows] / 2}]
     set pmos_rows [concat [lrange $boost_rows 0 [expr {$middle - 1}]] $ref_rows \
         [lrange $boost_rows $middle end]]
@@ -532,6 +537,7 @@ proc draw_afe_pr {} {
 
     set y [expr {$y_vcm_pin + 1.0}]
     set row [pr::draw_row sub [lindex $substrate 0] $x_band $y p vss]
+    set sub_body [list [expr {$y - 0.3}] [expr {[dict get $row channel] - 0.5}]]
     set channel [pr::channel $row {}]
     pr::draw_channel $channel $trunk_x
     set y_sub_top [dict get $channel next_tap]
@@ -563,8 +569,10 @@ proc draw_afe_pr {} {
     set y [expr {$well_y0 + 0.8}]
     set x_end 0
     set k 0
+    set pmos_bodies {}
     foreach pieces $pmos_rows {
         set row [pr::draw_row pmos$k $pieces $x_band $y n vdd]
+        lappend pmos_bodies [list [expr {$y - 0.3}] [expr {[dict get $row channel] - 0.5}]]
         set channel [pr::channel $row {}]
         pr::draw_channel $channel $trunk_x
         set x_end [expr {max($x_end, [dict get $row tap_x])}]
@@ -599,35 +607,46 @@ proc draw_afe_pr {} {
     pr::rect m2 [expr {$x_top - 0.16}] $y_low [expr {$x_top + 0.16}] $y_top
 
     # --------------------------------------------------------------
-    # Drain capacitors beside the trunks
+    # Loop capacitors beside the trunks
     # --------------------------------------------------------------
-    # Each capacitor's plates reach their trunks at the height of a
-    # row body, where no channel track crosses the trunks.
+    # The capacitors are stacked in one column, each at the height of a
+    # row body, where no channel track crosses the trunks. Both plates
+    # are strapped at that height: the bottom plate in metal3 from its
+    # trunk and the top plate in metal4 from a trunk further left, so
+    # the top plate's via stack stays clear of the bottom plate's strap.
+    # No strap may pass another capacitor, whose bottom plate reaches
+    # metal4 along its right-hand edge.
 
-    set cap_w [device_param $devices CDV w]
-    set cap_l [device_param $devices CDV l]
-    foreach {name top bottom bodies} [list CDV dv vcm $vcm_bodies CDO do out $out_bodies] {
-        if {[device_param $devices $name w] != $cap_w || [device_param $devices $name l] != $cap_l} {
-            error "afe_pr: $name differs from CDV"
-        }
-        lassign [lindex $bodies 0] b0 b1
-        lassign [lindex $bodies 1] t0 t1
-        set y_bottom [expr {($b0 + $b1) / 2.0}]
-        set y_top    [expr {($t0 + $t1) / 2.0}]
-        set y_cap    [expr {$y_bottom - 1.5}]
-        pr::place sky130_fd_pr__cap_mim_m3_1 [string tolower $name] $x_caps $y_cap w $cap_w l $cap_l
-        set x_bottom [expr {[dict get $trunk_x $bottom] + $trunk_width / 2.0}]
-        set x_top    [expr {[dict get $trunk_x $top] + $trunk_width / 2.0}]
-        pr::rect m3 [expr {$x_bottom - 0.3}] [expr {$y_bottom - 0.3}] [expr {$x_caps + 1.0}] [expr {$y_bottom + 0.3}]
-        pr::via v2 $x_bottom $y_bottom
-        pr::rect m4 [expr {$x_top - 0.3}] [expr {$y_top - 0.3}] [expr {$x_caps + 2.0}] [expr {$y_top + 0.3}]
-        pr::via v3 $x_top $y_top
-        pr::via v2 $x_top $y_top
-        pr::rect m3 [expr {$x_top - 0.3}] [expr {$y_top - 0.3}] [expr {$x_top + 0.3}] [expr {$y_top + 0.3}]
-        dict lappend tracks $bottom $y_bottom
-        dict lappend tracks $top $y_top
+    set heights {}
+    foreach body [concat [list $sub_body] $out_bodies $vcm_bodies $pmos_bodies] {
+        lappend heights [expr {([lindex $body 0] + [lindex $body 1]) / 2.0}]
     }
-    set width [expr {$x_caps + $cap_w + 3.0}]
+    set y_free 0.0
+    set width  0.0
+    foreach {name top bottom} {CCO go do CDO do out CDV dv vcm CCV gv dv} {
+        set cap_w [device_param $devices $name w]
+        set cap_l [device_param $devices $name l]
+        set x_top    [expr {[dict get $trunk_x $top] + $trunk_width / 2.0}]
+        set x_bottom [expr {[dict get $trunk_x $bottom] + $trunk_width / 2.0}]
+        if {$x_top >= $x_bottom} { error "afe_pr: the $top trunk must lie left of $bottom" }
+        set y_strap ""
+        foreach height $heights {
+            if {$height - 1.5 >= $y_free} { set y_strap $height; break }
+        }
+        if {$y_strap eq ""} { error "afe_pr: no row body left for $name" }
+        set y_cap [expr {$y_strap - 1.5}]
+        pr::place sky130_fd_pr__cap_mim_m3_1 [string tolower $name] $x_caps $y_cap w $cap_w l $cap_l
+        pr::rect m3 [expr {$x_bottom - 0.3}] [expr {$y_strap - 0.3}] [expr {$x_caps + 1.0}] [expr {$y_strap + 0.3}]
+        pr::via v2 $x_bottom $y_strap
+        pr::rect m4 [expr {$x_top - 0.3}] [expr {$y_strap - 0.3}] [expr {$x_caps + 2.0}] [expr {$y_strap + 0.3}]
+        pr::via v3 $x_top $y_strap
+        pr::via v2 $x_top $y_strap
+        pr::rect m3 [expr {$x_top - 0.3}] [expr {$y_strap - 0.3}] [expr {$x_top + 0.3}] [expr {$y_strap + 0.3}]
+        dict lappend tracks $bottom $y_strap
+        dict lappend tracks $top $y_strap
+        set y_free [expr {$y_cap + $cap_l + 2.0}]
+        set width  [expr {max($width, $x_caps + $cap_w + 3.0)}]
+    }
 
     # --------------------------------------------------------------
     # Rails, trunks and pins
