@@ -321,6 +321,33 @@ def step_response(time, signal, start, stop, band=0.01):
     return step, overshoot, settled - start
 
 
+def reversal(time, signal, start, stop):
+    """Largest move against the step of one event, as a fraction of the step.
+
+    The step runs from the value at start to the mean of the last 5 % of
+    start .. stop, as in step_response. A line that falls monotonically
+    gives 0; one that falls 0.8 V, rises 20 mV on the way and falls on
+    gives 0.025. An undershoot that recovers counts as a reversal too.
+    """
+    time, signal = _by_time(time, signal)
+    start = _inside(start, time[0], time[-1], "event start")
+    stop = _inside(stop, time[0], time[-1], "event stop")
+    if not start < stop:
+        raise MeasurementError("event window is empty")
+
+    initial = float(np.interp(start, time, signal))
+    final = window_mean(time, signal, stop - 0.05 * (stop - start), stop)
+    step = final - initial
+    if abs(step) < 1e-9:
+        raise MeasurementError(f"no step between {start:g} and {stop:g} s")
+
+    inside = (time > start) & (time < stop)
+    values = np.concatenate(([initial], signal[inside],
+                             [np.interp(stop, time, signal)]))
+    along = values * np.sign(step)
+    return float(np.max(np.maximum.accumulate(along) - along)) / abs(step)
+
+
 def window_mean(time, values, start=None, stop=None):
     """Mean of a nonuniformly sampled record over start .. stop."""
     time, values = _by_time(time, values)

@@ -215,12 +215,29 @@ def bench_step(options):
 def bench_replica_loop(options):
     time, *lines = load("replica_loop.raw", "time", *options.node)
     figures = []
+    release = []
     for node, values in zip(options.node, lines):
         for name, start, stop in options.event:
-            _, overshoot, settled = measure.step_response(time, values, float(start),
-                                                          float(stop))
+            start, stop = float(start), float(stop)
+            step, overshoot, settled = measure.step_response(time, values, start, stop)
             figures += [(f"overshoot_{node}_{name}_pct", 100 * overshoot),
                         (f"settle_{node}_{name}_us",    1e6 * settled)]
+            if name != options.release:
+                continue
+            if step > 0:
+                raise measure.MeasurementError(f"{node} rises at the release ({name})")
+            turned = measure.reversal(time, values, start, stop)
+            figures.append((f"reversal_{node}_{name}_pct", 100 * turned))
+            release.append((overshoot, turned, settled))
+
+    # The gate lines fall at the release, so their overshoot is an undershoot
+    if options.release is not None:
+        if not release:
+            raise measure.MeasurementError(f"no event is named {options.release}")
+        undershoot, turned, settled = (max(column) for column in zip(*release))
+        figures += [("release_undershoot_pct", 100 * undershoot),
+                    ("release_reversal_pct",   100 * turned),
+                    ("release_settle_us",      1e6 * settled)]
     return figures
 
 
@@ -276,6 +293,9 @@ def parser():
             bench.add_argument("--event", action="append", nargs=3, required=True,
                                metavar=("NAME", "START", "STOP"),
                                help="an event and the window in s that it settles in")
+            bench.add_argument("--release", metavar="NAME",
+                               help="the event that releases settle, whose worst "
+                                    "undershoot, reversal and settling are printed")
         if name == "startup":
             bench.add_argument("--tol", type=float, default=5e-3,
                                help="settling band around v(vcm) in V")

@@ -72,14 +72,80 @@ echo "ifollow_vcm_na = $&ifol_v"
 echo "ifollow_out_na = $&ifol_o"
 echo "ifollow_na = $&ifol_max"
 
-* drain leakage of the replica array at its own bias
+* ------------------------------------------------------------------
+* Leakage, settle low
+* ------------------------------------------------------------------
+* Every current is signed as it enters the node. ngspice gives a pfet's
+* junction current in the n-channel frame, so its sign is turned.
+
+* boost gate steering switches into ib
+let steer_n = @m.xdut.xmbn.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xmbn.msky130_fd_pr__nfet_01v8[ibs]
+let steer_p = @m.xdut.xmbp.msky130_fd_pr__pfet_01v8[id] - @m.xdut.xmbp.msky130_fd_pr__pfet_01v8[ibd]
+let steer_pct = abs(steer_n + steer_p)/@iref[dc]*100
+echo "steer_leak_pct = $&steer_pct"
+
+* terms on each replica drain, in % of its own I_rep
+let boost_v = (@m.xdut.xmbv.msky130_fd_pr__pfet_01v8[id] - @m.xdut.xmbv.msky130_fd_pr__pfet_01v8[ibd])/$irep_vcm*100
+let boost_o = (@m.xdut.xmbo.msky130_fd_pr__pfet_01v8[id] - @m.xdut.xmbo.msky130_fd_pr__pfet_01v8[ibd])/$irep_out*100
+let source_v = -@m.xdut.xmsv2.msky130_fd_pr__pfet_01v8[ibd]/$irep_vcm*100
+let source_o = -@m.xdut.xmso2.msky130_fd_pr__pfet_01v8[ibd]/$irep_out*100
+let short_v = (@m.xdut.xmdsv.msky130_fd_pr__nfet_01v8[ibd] - @m.xdut.xmdsv.msky130_fd_pr__nfet_01v8[id] - @m.xdut.xmdpv.msky130_fd_pr__pfet_01v8[id] - @m.xdut.xmdpv.msky130_fd_pr__pfet_01v8[ibs])/$irep_vcm*100
+let short_o = (@m.xdut.xmdso.msky130_fd_pr__nfet_01v8[ibd] - @m.xdut.xmdso.msky130_fd_pr__nfet_01v8[id] - @m.xdut.xmdpo.msky130_fd_pr__pfet_01v8[id] - @m.xdut.xmdpo.msky130_fd_pr__pfet_01v8[ibs])/$irep_out*100
+let gate_v = 0 - (@m.xdut.xmsfv.msky130_fd_pr__nfet_01v8[igs] + @m.xdut.xmsfv.msky130_fd_pr__nfet_01v8[igd] + @m.xdut.xmsfv.msky130_fd_pr__nfet_01v8[igb] + @m.xdut.xmsfv.msky130_fd_pr__nfet_01v8[igcs] + @m.xdut.xmsfv.msky130_fd_pr__nfet_01v8[igcd])/$irep_vcm*100
+let gate_o = 0 - (@m.xdut.xmsfo.msky130_fd_pr__nfet_01v8[igs] + @m.xdut.xmsfo.msky130_fd_pr__nfet_01v8[igd] + @m.xdut.xmsfo.msky130_fd_pr__nfet_01v8[igb] + @m.xdut.xmsfo.msky130_fd_pr__nfet_01v8[igcs] + @m.xdut.xmsfo.msky130_fd_pr__nfet_01v8[igcd])/$irep_out*100
+set boost_v = "$&boost_v"
+set boost_o = "$&boost_o"
+set source_v = "$&source_v"
+set source_o = "$&source_o"
+set short_v = "$&short_v"
+set short_o = "$&short_o"
+set gate_v = "$&gate_v"
+set gate_o = "$&gate_o"
+let vdo = v(xdut.do)
+let vgo = v(xdut.go)
+set vdo = "$&vdo"
+set vgo = "$&vgo"
+
+* replica array: a copy of one unit at each drain's bias, since the
+* array's vector instances cannot be probed
+set replica_units = 96
 alter vunit dc = vdv
 alter vugate dc = vgv
 op
-* units in MRV of afe_pr
-let replica_units = 96
-let leak_pct = abs(@m.xunit.msky130_fd_pr__nfet_01v8[ibd]*replica_units/$irep_vcm)*100
+let replica_v = @m.xunit.msky130_fd_pr__nfet_01v8[ibd]*$replica_units/$irep_vcm*100
+set replica_v = "$&replica_v"
+alter vunit dc = $vdo
+alter vugate dc = $vgo
+op
+let replica_o = @m.xunit.msky130_fd_pr__nfet_01v8[ibd]*$replica_units/$irep_out*100
+set replica_o = "$&replica_o"
+
+let net_v = $replica_v + $boost_v + $source_v + $short_v + $gate_v
+let net_o = $replica_o + $boost_o + $source_o + $short_o + $gate_o
+echo "dv_replica_pct = $replica_v"
+echo "dv_boost_pct = $boost_v"
+echo "dv_source_pct = $source_v"
+echo "dv_short_pct = $short_v"
+echo "dv_follower_gate_pct = $gate_v"
+echo "dv_net_pct = $&net_v"
+echo "do_replica_pct = $replica_o"
+echo "do_boost_pct = $boost_o"
+echo "do_source_pct = $source_o"
+echo "do_short_pct = $short_o"
+echo "do_follower_gate_pct = $gate_o"
+echo "do_net_pct = $&net_o"
+
+* the rows hold the larger of the two drains
+let leak_pct = abs($replica_v)
+if abs($replica_o) > leak_pct
+  let leak_pct = abs($replica_o)
+end
+let boost_pct = abs($boost_v)
+if abs($boost_o) > boost_pct
+  let boost_pct = abs($boost_o)
+end
 echo "replica_leak_pct = $&leak_pct"
+echo "boost_leak_pct = $&boost_pct"
 
 * drain and gate-line margins to either rail, out at both ends of its swing
 set margin = 10

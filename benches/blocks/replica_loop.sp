@@ -29,7 +29,18 @@ vout  out    0   0.5
 vset  settle 0   pwl(0 0 {trise} 0 {trise+tedge} {vdd} {tfall} {vdd} {tfall+tedge} 0)
 iref  ib     0   pwl(0 {ibias} {tstep_low} {ibias} {tstep_low+tedge} {1.1*ibias}
 +                    {tstep_high} {1.1*ibias} {tstep_high+tedge} {1.21*ibias})
-xdut  vdd 0 vcm settle vp vn out ib afe_pr
+iquad ibq    0   pwl(0 {ibias} {tstep_low} {ibias} {tstep_low+tedge} {1.1*ibias}
++                    {tstep_high} {1.1*ibias} {tstep_high+tedge} {1.21*ibias})
+
+* ------------------------------------------------------------------
+* Cells
+* ------------------------------------------------------------------
+* xdut has the single channel's gate lines. xquad is a second copy
+* whose gv also carries the halves and routes of three more channels
+* (about 1 pF), as when four channels share one replica.
+xdut  vdd 0 vcm settle vp vn out ib  afe_pr
+xquad vdd 0 vcm settle vp vn out ibq afe_pr
+xgvq  xquad.gv vcm sky130_fd_pr__cap_mim_m3_1 W=22.35 L=22.35 MF=1
 
 * ------------------------------------------------------------------
 * Analysis
@@ -37,10 +48,12 @@ xdut  vdd 0 vcm settle vp vn out ib afe_pr
 .tran {tmax} {tstop} 0 {tmax}
 
 .control
-save v(xdut.gv) v(xdut.go)
+save v(xdut.gv) v(xdut.go) v(xquad.gv) v(xquad.go)
 run
 let gv = v(xdut.gv)
 let go = v(xdut.go)
-write replica_loop.raw gv go
+let gv_quad = v(xquad.gv)
+let go_quad = v(xquad.go)
+write replica_loop.raw gv go gv_quad go_quad
 .endc
 .end
