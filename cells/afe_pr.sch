@@ -132,7 +132,7 @@ C {lab_pin.sym} 2580 -750 0 1 {name=l54 lab=settle_b}
 T {minimum inverter for settle_b} 2600 -860 0 0 0.2 0.2 {}
 T {------------------------------------------------------------------
 vcm-side replica loop} 400 -520 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -280 0 0 {name=MRV[95:0] L=3 W=0.5 nf=1 mult=2 ad='W*0.145' as='W*0.145' pd='W+0.29' ps='W+0.29' model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -280 0 0 {name=MRV[93:0] L=3 W=0.5 nf=1 mult=2 ad='W*0.145' as='W*0.145' pd='W+0.29' ps='W+0.29' model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 -250 0 1 {name=l55 lab=vcm}
 C {lab_pin.sym} 520 -280 0 1 {name=l56 lab=vcm}
 C {sky130_fd_pr/nfet_01v8.sym} 700 -380 0 0 {name=MSFV L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -152,11 +152,11 @@ C {sky130_fd_pr/nfet_01v8.sym} 800 -190 0 0 {name=MSKV L=4 W=1 nf=1 mult=1 model
 C {lab_pin.sym} 780 -190 0 0 {name=l61 lab=sink_gate}
 C {lab_pin.sym} 820 -160 0 1 {name=l62 lab=vss}
 C {lab_pin.sym} 820 -190 0 1 {name=l63 lab=vss}
-T {vcm pocket: 96 units of two 0.5 um fingers,
+T {vcm pocket: 94 units of two 0.5 um fingers,
 L 3, on shared drains. R = 2 UT / I_sat with
-I_sat = I_rep / (192 x 20/3) less the L effect.
+I_sat = I_rep / (188 x 20/3) less the L effect.
 L 3 against L 2 narrows the corner spread
-from 2.16 to 1.9; drain leakage 6.2 % of
+from 2.16 to 1.9; drain leakage 5.7 % of
 I_rep at 70 C} 260 -200 0 0 0.2 0.2 {}
 T {follower, body on vcm, W/L 4: VGS 0.3 to
 0.5 V at 4 nA, so the replica's VDS stays
@@ -190,7 +190,7 @@ phase margin at every boost current, so the
 short may open while the boost still runs} 1200 -110 0 0 0.2 0.2 {}
 T {------------------------------------------------------------------
 out-side replica loop} 1400 -520 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 -280 0 0 {name=MRO[95:0] L=3 W=0.5 nf=1 mult=2 ad='W*0.145' as='W*0.145' pd='W+0.29' ps='W+0.29' model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -280 0 0 {name=MRO[93:0] L=3 W=0.5 nf=1 mult=2 ad='W*0.145' as='W*0.145' pd='W+0.29' ps='W+0.29' model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -250 0 1 {name=l74 lab=out}
 C {lab_pin.sym} 1520 -280 0 1 {name=l75 lab=out}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 -380 0 0 {name=MSFO L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}

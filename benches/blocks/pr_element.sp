@@ -108,7 +108,7 @@ set vgo = "$&vgo"
 
 * replica array: a copy of one unit at each drain's bias, since the
 * array's vector instances cannot be probed
-set replica_units = 96
+set replica_units = 94
 alter vunit dc = vdv
 alter vugate dc = vgv
 op
