@@ -296,3 +296,76 @@ and the fix now in the design or the benches.
   because it carries the first stage's Miller capacitance (15.5 pF at
   100 Hz), which a railed stage lacks. The model now leaves the rail
   5 ms after the channel, with 412 mV at most and 37 mV rms between them.
+
+NN. Follower short opened while the boost still runs
+====================================================
+
+- Failure: with the boost gate released through one unit of the
+  reference mirror (0.17 nA) and the follower short still opened by
+  settle, the gate lines showed no undershoot at any corner, but a
+  replica_loop run at tt with 0.5 us steps showed the replica drain
+  ringing for about 30 us after the release (0.87 V up to 1.34 V, then
+  swings of 10 to 20 mV with a 6 us period) and gv rising 9 mV against
+  its fall. The bench's own 5 us steps hide the ringing.
+- Cause: the short opens while the boost still carries tens of nA, and
+  the 4 nA follower against the boosted replica leaves 12 to 22 deg of
+  phase margin from 10 to 100 nA of boost (loop gain by current and
+  voltage injection at the replica gates, boost as an ideal current,
+  schematic, every corner).
+- Fix: the bridge capacitors of the next entries.
+
+NN. Drain capacitor moved across the follower
+=============================================
+
+- Failure: with CDV and CDO moved from vcm and out to the gate lines, so
+  that 0.24 pF bridged each follower and none held the drain, the I_rep
+  step with settle low overshot 15 to 35 % on gv loaded by 1 pF more,
+  and the loop kept 15 to 23 deg of phase margin with 0.3 to 3 nA of
+  boost (tt).
+- Cause: with no capacitance from the drain to a driven node the
+  crossover rose to the follower's pole at low currents, and 0.24 pF was
+  small against the 1 to 2 pF of the gate line.
+- Fix: CDV and CDO stay, and a 1 pF capacitor (CCV, CCO) bridges each
+  follower from the drain to its gate line. The loop keeps at least
+  57 deg of phase margin at every boost current, and 44 deg with gv
+  loaded by 1 pF more (ff_cold, 3 nA of boost).
+
+NN. Follower sink mirrored from the boost
+=========================================
+
+- Failure: an extra follower sink of 0.3 or 1 times the boost current,
+  tried in the same phase-margin study at tt, raised the margin at 3 nA
+  of boost by at most 3 deg and lowered it at 100 nA, from 17 to 11 deg
+  with gv loaded by 1 pF more.
+- Cause: at tens of nA the follower leaves weak inversion, so its
+  transconductance grows more slowly than the boosted replica's, and the
+  gate line's pole stays below the loop's crossover.
+- Fix: none. The bridge capacitors are used instead.
+
+NN. Bridge capacitor joined to its neighbour's bottom plate
+===========================================================
+
+- Failure: the first layout with CCV and CCO in a second column beside
+  the drain capacitors failed LVS with do joined to out.
+- Cause: the metal4 strap to the top plate of CCO crossed CDO, whose
+  bottom plate reaches metal4 along the cell's right-hand edge.
+- Fix: the four capacitors stand in one column, each strapped at the
+  height of one row body, its top plate from a trunk left of its bottom
+  plate's.
+
+NN. Corner near the low end at the passives-high crossing
+=========================================================
+
+- Failure: after the smaller boost and the longer steering switches,
+  the extracted corner read 0.207 Hz at ff_hot_passives_high against
+  0.561 Hz at ss_cold_passives_low, 3.4 % inside the low end of the
+  0.2 to 0.6 Hz window. ss_hot fell from 0.321 to 0.291 Hz and ff_hot
+  from 0.270 to 0.260 Hz.
+- Cause: the leakage of the 600 boost units into each replica drain
+  (12 to 13 % of I_rep at 70 C) had offset the replica's own (6 %, of the
+  other sign). With 2 % left the net leakage is -3.6 % of I_rep, and the
+  steering switches' 7 % came back only at ff_hot.
+- Fix: 94 replica units a side in place of 96 raise every corner by
+  about 2 %, to 0.212 to 0.567 Hz over the corners and crossings, 5.8 %
+  and 5.5 % inside either end. The spread of 2.68 to 1 leaves no more
+  than 5.8 % at each end, so the budget's 10 % is not met.
