@@ -130,6 +130,22 @@ N 2580 -750 2580 -730 {lab=settle_b}
 C {lab_pin.sym} 2540 -750 0 0 {name=l53 lab=settle}
 C {lab_pin.sym} 2580 -750 0 1 {name=l54 lab=settle_b}
 T {minimum inverter for settle_b} 2600 -860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2960 -800 0 0 {name=MBK L=1 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2980 -830 0 1 {name=l123 lab=vdd}
+C {lab_pin.sym} 2940 -800 0 0 {name=l124 lab=settle}
+C {lab_pin.sym} 2980 -770 0 1 {name=l125 lab=boost_clamp}
+C {lab_pin.sym} 2980 -800 0 1 {name=l126 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2960 -700 0 0 {name=MBD L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2980 -730 0 1 {name=l127 lab=boost_clamp}
+C {lab_pin.sym} 2940 -700 0 0 {name=l128 lab=boost_gate}
+C {lab_pin.sym} 2980 -670 0 1 {name=l129 lab=boost_gate}
+C {lab_pin.sym} 2980 -700 0 1 {name=l130 lab=vdd}
+T {clamp: while settle is low the boost gate stays
+within a PMOS threshold of vdd, so the boost can
+never turn fully on. It carries 0.2 nA at most,
+early in the release. Without it the channel's
+operating point fell back to true gmin stepping
+at ss and ff} 3000 -900 0 0 0.2 0.2 {}
 T {------------------------------------------------------------------
 vcm-side replica loop} 400 -520 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -280 0 0 {name=MRV[93:0] L=3 W=0.5 nf=1 mult=2 ad='W*0.145' as='W*0.145' pd='W+0.29' ps='W+0.29' model=nfet_01v8 spiceprefix=X}

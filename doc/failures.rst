@@ -369,3 +369,25 @@ NN. Corner near the low end at the passives-high crossing
   about 2 %, to 0.212 to 0.567 Hz over the corners and crossings, 5.8 %
   and 5.5 % inside either end. The spread of 2.68 to 1 leaves no more
   than 5.8 % at each end, so the budget's 10 % is not met.
+
+NN. Channel operating point on true gmin stepping
+=================================================
+
+- Failure: with the boost gate pulled up only through one unit of the
+  reference mirror, the ac bench of the extracted channel found its
+  operating point only after "Dynamic gmin stepping failed" and true
+  gmin stepping at ss_cold, ss_hot, ff_cold and ff_hot, so the model
+  bench refused its channel run there. Its corner also moved by up to
+  0.9 % against the run that converged directly.
+- Cause: the channel's operating point needs dynamic gmin stepping at
+  every corner, even as first built, and a boost gate held only by a
+  0.17 nA device let the iterations turn the boost fully on. Making the
+  pull-up stronger, swapping the switch and limiter, or adding a hold
+  switch driven from a slow ramp each moved the failures to other
+  corners.
+- Fix: a clamp (MBK and the diode MBD, W 1 um, L 4 um) holds the boost
+  gate within a PMOS threshold of vdd while settle is low. It carries at
+  most about 0.2 nA at the start of the release. Every corner and three
+  of the four crossings then converge by dynamic gmin stepping. The ss_cold
+  crossing at 1.98 V still takes true gmin stepping, which the ac bench
+  accepts.

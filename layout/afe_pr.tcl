@@ -19,7 +19,7 @@ namespace eval pr {
     variable manual       {vp vn mf mr sv so}
 
     # Trunks, left to right
-    variable trunk_nets   {vss settle ib settle_b boost_gate boost_pull sink_gate vdd gv go dv do vcm out}
+    variable trunk_nets   {vss settle ib settle_b boost_gate boost_pull boost_clamp sink_gate vdd gv go dv do vcm out}
 
     # Layout state, set by draw_afe_pr
     variable devices      {}
@@ -491,7 +491,7 @@ proc draw_afe_pr {} {
         [pr::device MDSV gv dv settle]] $x_pocket vcm]
 
     # PMOS: boost rows of MBV and MBO about the reference, the boost
-    # gate's pull-up and steering switch beside the first
+    # gate's pull-up, clamp and steering switch beside the last
     set probe    [pr::device MBV vdd dv boost_gate 1]
     set limit    [pr::row_fingers $probe $x_band vdd]
     set boost_v  [pr::split MBV vdd dv boost_gate $limit]
@@ -514,7 +514,9 @@ proc draw_afe_pr {} {
     set boost_rows [pr::pack $boost_rows [list \
         [pr::device MBL vdd boost_pull ib] \
         [pr::device MBU boost_pull boost_gate settle] \
-        [pr::device MBP boost_gate ib settle_b]] $x_band vdd]
+        [pr::device MBP boost_gate ib settle_b] \
+        [pr::device MBK vdd boost_clamp settle] \
+        [pr::device MBD boost_clamp boost_gate boost_gate]] $x_band vdd]
     set middle [expr {[llength $boost_rows] / 2}]
     set pmos_rows [concat [lrange $boost_rows 0 [expr {$middle - 1}]] $ref_rows \
         [lrange $boost_rows $middle end]]
