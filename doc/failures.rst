@@ -297,7 +297,7 @@ and the fix now in the design or the benches.
   100 Hz), which a railed stage lacks. The model now leaves the rail
   5 ms after the channel, with 412 mV at most and 37 mV rms between them.
 
-NN. Sampling bench reading out's rest after the drivers had moved it
+27. Sampling bench reading out's rest after the drivers had moved it
 ====================================================================
 
 - Failure: the first run of the sampling bench at tt printed no figure.
@@ -309,7 +309,7 @@ NN. Sampling bench reading out's rest after the drivers had moved it
 - Fix: the rest is out's value at the start of the run, which starts at
   the operating point. The acquisition time then reads 29.8 us at tt.
 
-NN. Supply current of the noise bench not written
+28. Supply current of the noise bench not written
 =================================================
 
 - Failure: the operating point added after the noise bench's gain run
@@ -318,7 +318,7 @@ NN. Supply current of the noise bench not written
   the operating point kept no branch current.
 - Fix: the deck saves i(vsup) before the operating point.
 
-NN. NEF above 4.5 at every corner
+29. NEF above 4.5 at every corner
 =================================
 
 - Failure: the nef row reads 5.39 at tt, 5.93 at ss_cold, 4.77 at
@@ -332,7 +332,7 @@ NN. NEF above 4.5 at every corner
   pair and load of the entries below, which bring the row to 3.4 to 4.3
   over the corners.
 
-NN. Input pair at L 3 um no quieter in the channel
+30. Input pair at L 3 um no quieter in the channel
 ==================================================
 
 - Failure: at W/L 2000 the OTA block's input noise at tt fell from
@@ -347,7 +347,7 @@ NN. Input pair at L 3 um no quieter in the channel
 - Fix: L 2 um and W 4000 um a device (8000 um2), the same input noise as
   L 1.5 um after the factor, with half the flicker of L 1 um.
 
-NN. Wider mirror load no quieter
+31. Wider mirror load no quieter
 ================================
 
 - Failure: with the pair at L 2 um and the load at five L 20 um units a
@@ -360,7 +360,7 @@ NN. Wider mirror load no quieter
   the width alone hardly changes.
 - Fix: a longer load at the same W/L (next entry).
 
-NN. Load of nine or eleven units costs the pair's margin
+32. Load of nine or eleven units costs the pair's margin
 ========================================================
 
 - Failure: nine and eleven units of W 12.5 um a side brought the OTA
@@ -383,7 +383,7 @@ NN. Load of nine or eleven units costs the pair's margin
   the load 0.85 uVrms in the channel (0.92 before), and the pair keeps
   258 mV at ss_hot (op, schematic).
 
-NN. Second stage at the load's density sat high
+33. Second stage at the load's density sat high
 ===============================================
 
 - Failure: M6 sized for 0.48 uA at the load's current density (W 0.8 um,
@@ -395,7 +395,7 @@ NN. Second stage at the load's density sat high
   mirror at every corner (3 mV at tt), and the OTA's offset in ota_open
   is 4 to 50 uV.
 
-NN. Noise efficiency above 4.0 at the cold corners
+34. Noise efficiency above 4.0 at the cold corners
 ==================================================
 
 - Failure: with 4.54 to 4.68 uA of supply current the in-band NEF
@@ -410,7 +410,7 @@ NN. Noise efficiency above 4.0 at the cold corners
   further cut needs less flicker at the same gate capacitance on vp and
   vn, which the chopped mode is planned for.
 
-NN. Follower short opened while the boost still runs
+35. Follower short opened while the boost still runs
 ====================================================
 
 - Failure: with the boost gate released through one unit of the
@@ -427,7 +427,7 @@ NN. Follower short opened while the boost still runs
   schematic, every corner).
 - Fix: the bridge capacitors of the next entries.
 
-NN. Drain capacitor moved across the follower
+36. Drain capacitor moved across the follower
 =============================================
 
 - Failure: with CDV and CDO moved from vcm and out to the gate lines, so
@@ -443,7 +443,7 @@ NN. Drain capacitor moved across the follower
   57 deg of phase margin at every boost current, and 44 deg with gv
   loaded by 1 pF more (ff_cold, 3 nA of boost).
 
-NN. Follower sink mirrored from the boost
+37. Follower sink mirrored from the boost
 =========================================
 
 - Failure: an extra follower sink of 0.3 or 1 times the boost current,
@@ -455,7 +455,7 @@ NN. Follower sink mirrored from the boost
   gate line's pole stays below the loop's crossover.
 - Fix: none. The bridge capacitors are used instead.
 
-NN. Bridge capacitor joined to its neighbour's bottom plate
+38. Bridge capacitor joined to its neighbour's bottom plate
 ===========================================================
 
 - Failure: the first layout with CCV and CCO in a second column beside
@@ -466,7 +466,7 @@ NN. Bridge capacitor joined to its neighbour's bottom plate
   height of one row body, its top plate from a trunk left of its bottom
   plate's.
 
-NN. Corner near the low end at the passives-high crossing
+39. Corner near the low end at the passives-high crossing
 =========================================================
 
 - Failure: after the smaller boost and the longer steering switches,
@@ -483,7 +483,7 @@ NN. Corner near the low end at the passives-high crossing
   and 5.5 % inside either end. The spread of 2.68 to 1 leaves no more
   than 5.8 % at each end, so the budget's 10 % is not met.
 
-NN. Channel operating point on true gmin stepping
+40. Channel operating point on true gmin stepping
 =================================================
 
 - Failure: with the boost gate pulled up only through one unit of the
