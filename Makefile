@@ -99,7 +99,7 @@ build/merged/afe_core.spice: build/gds/afe_core.gds rouse_afe/merge.py
 # ------------------------------------------------------------------
 
 results: setup netlist layout model
-	@for bench in $(BENCHES) model; do $(SIM) $$bench --corner tt --samples 0 | head -1; done
+	$(SIM) $(BENCHES) model --corner tt --samples 0 -j $(JOBS) --out build/results | grep -v '^row'
 
 # ------------------------------------------------------------------
 # Tests and sign-off
@@ -138,12 +138,12 @@ blocks: setup netlist layout
 
 # Studies that probe devices by their schematic names
 op: setup netlist layout
-	@for corner in tt ss_cold ss_hot ff_hot; do \
-	    $(SIM) op --corner $$corner --schematic | head -1 | tr ',' '\n'; \
-	done
+	$(SIM) op --corner tt,ss_cold,ss_hot,ff_hot --schematic -j $(JOBS) --out $(STUDY)/op \
+	    | grep -v '^row' | tr ',' '\n'
 
 noise-blocks: setup netlist layout
-	@for corner in $(CORNERS); do $(SIM) noise_blocks --corner $$corner --schematic | head -1; done
+	$(SIM) noise_blocks --corner $(CORNER_SET) --schematic -j $(JOBS) --out $(STUDY)/noise_blocks \
+	    | grep -v '^row'
 
 # The ac bench with gmin a decade higher, from a copy of the configuration
 build/study/gmin.toml: $(CONFIG)
@@ -151,16 +151,17 @@ build/study/gmin.toml: $(CONFIG)
 	sed 's/gmin=1e-18/gmin=1e-17/' $< > $@
 
 gmin: setup netlist layout build/study/gmin.toml
-	$(SIM) ac --corner tt --samples 0 | head -1 | tee build/study/gmin_18.txt
-	signoff sim build/study/gmin.toml ac --corner tt --samples 0 | head -1 | tee build/study/gmin_17.txt
+	$(SIM) ac --corner tt --samples 0 --out $(STUDY)/gmin_18 | head -1 | tee build/study/gmin_18.txt
+	signoff sim build/study/gmin.toml ac --corner tt --samples 0 --out $(STUDY)/gmin_17 \
+	    | head -1 | tee build/study/gmin_17.txt
 	$(PYTHON) -m rouse_afe.compare fhp_hz 2 build/study/gmin_18.txt build/study/gmin_17.txt
 
 step: setup netlist layout
-	$(SIM) step --corner tt | head -1
-	-$(SIM) step --corner tt --at boost=0 --at tstop=150 | head -1
+	$(SIM) step --corner tt --out $(STUDY)/step | head -1
+	-$(SIM) step --corner tt --at boost=0 --at tstop=150 --out $(STUDY)/step_low | head -1
 
 startup-low: setup netlist layout
-	-$(SIM) startup --corner tt --at boost=0 --at tafter=30 --at tmax=1m | head -1
+	-$(SIM) startup --corner tt --at boost=0 --at tafter=30 --at tmax=1m --out $(STUDY)/startup_low | head -1
 
 # Supply crossings by --at, skewed passives from two extra corners
 build/study/crossings.toml: $(CONFIG) studies/crossing_corners.toml
@@ -178,13 +179,14 @@ crossings: setup netlist layout build/study/crossings.toml
 
 # The element beyond the range's edge, at ff, 1.98 V and 85 C
 margin: setup netlist layout
-	@for temp in 70 85; do $(SIM) pr_element --corner ff_hot --at temp=$$temp | head -1; done
+	$(SIM) pr_element --corner ff_hot --at temp=70,85 -j 2 --out $(STUDY)/margin | grep -v '^row'
 
 # Mismatch where the junctions leak most, 30 fixed-seed samples
 mismatch-hot: setup netlist layout
 	@mkdir -p build/study
 	@for corner in ss_hot ff_hot; do \
-	    $(SIM) ac --corner $$corner --samples 30 > build/study/mismatch_$$corner.txt; \
+	    $(SIM) ac --corner $$corner --samples 30 -j $(JOBS) --out $(STUDY)/mismatch_$$corner \
+	        > build/study/mismatch_$$corner.txt; \
 	    grep -v '^row' build/study/mismatch_$$corner.txt | head -40; \
 	done
 
@@ -205,10 +207,9 @@ build/study/abstol.toml: $(CONFIG)
 	sed 's/gmin=1e-18/gmin=1e-18 abstol=1e-13/' $< > $@
 
 abstol: setup netlist layout build/study/abstol.toml
-	@for bench in ac thd; do \
-	    $(SIM) $$bench --corner tt --samples 0 | head -1; \
-	    signoff sim build/study/abstol.toml $$bench --corner tt --samples 0 | head -1; \
-	done
+	$(SIM) ac thd --corner tt --samples 0 -j 2 --out $(STUDY)/abstol_default | grep -v '^row'
+	signoff sim build/study/abstol.toml ac thd --corner tt --samples 0 -j 2 --out $(STUDY)/abstol_low \
+	    | grep -v '^row'
 
 # Rejection over 30 fixed-seed samples, and the input impedance
 integrator: setup netlist layout
