@@ -504,3 +504,18 @@ and the fix now in the design or the benches.
   of the four crossings then converge by dynamic gmin stepping. The ss_cold
   crossing at 1.98 V still takes true gmin stepping, which the ac bench
   accepts.
+
+41. Planted I_rep fault gave the model no value at ff_cold
+==========================================================
+
+- Failure: under the planted irep_ratio fault the model bench exited
+  at ff_cold, so the fault run counted no figure there and its entry
+  failed the sign-off.
+- Cause: with ten times I_rep the channel's operating point needs true
+  gmin stepping at ff_cold. The model's log check took the warning
+  "Dynamic gmin stepping failed" as a failed run, although ngspice went
+  on to complete true gmin stepping, which the benches' own post check
+  accepts.
+- Fix: the log check passes a stepping fallback that ngspice reports as
+  completed, and still fails one whose last method fails, with tests on
+  both logs.

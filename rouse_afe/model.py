@@ -24,6 +24,13 @@ FAILURES = re.compile(r"^\s*error\b|timestep too small|simulation\(s\) aborted|"
                       r"\bfailed!?\s*$|not available or has zero length|no such variable",
                       re.I | re.M)
 
+# ngspice notes a failed stepping method and then the next one it tries.
+# A fallback that ends in "... stepping completed" found the operating
+# point, so its warning is no failure; a last one that fails is.
+RECOVERED = re.compile(r"^\s*warning: (dynamic gmin|true gmin|gmin|source) stepping failed\s*\n"
+                       r"(?=(?:\s*note: starting [a-z ]*stepping\s*\n)"
+                       r"\s*note: [a-z ]*stepping completed)", re.I | re.M)
+
 # Block benches that feed the model, and the figures each must print
 BLOCKS = {
     "pr_element": ("g_fb_ps", "isat_fb_fa", "g_ref_ps", "isat_ref_fa",
@@ -285,6 +292,12 @@ def write_deck(folder, title, includes, body):
     return deck
 
 
+def failure(log):
+    """The first line of an ngspice log that voids its run, or None."""
+    found = FAILURES.search(RECOVERED.sub("", log))
+    return found.group(0).strip() if found else None
+
+
 def simulate(deck, minutes=20):
     """Run ngspice on a deck in its folder; the log, or ModelError."""
     log = deck.with_name("run.log")
@@ -297,9 +310,9 @@ def simulate(deck, minutes=20):
     log.write_text(text)
     if result.returncode != 0:
         raise ModelError(f"{deck}: ngspice exit {result.returncode}, see {log}")
-    found = FAILURES.search(text)
+    found = failure(text)
     if found:
-        raise ModelError(f"{deck}: {found.group(0).strip()!r}, see {log}")
+        raise ModelError(f"{deck}: {found!r}, see {log}")
     if post.TRANSIENT_OP.search(text):
         raise ModelError(f"{deck}: the operating point fell back to a transient one")
     return text

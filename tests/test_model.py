@@ -501,6 +501,36 @@ def test_simulate_failed_meas(tmp_path):
     assert "out of interval" in (tmp_path / "run.log").read_text()
 
 
+GMIN_RECOVERED = """Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Note: True gmin stepping completed
+"""
+
+GMIN_FAILED = """Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Warning: True gmin stepping failed
+Note: Starting source stepping
+Warning: source stepping failed
+"""
+
+
+def test_failure_passes_a_completed_fallback():
+    assert model.failure(GMIN_RECOVERED) is None
+    assert model.failure("Note: Starting dynamic gmin stepping\n"
+                         "Note: Dynamic gmin stepping completed\n") is None
+
+
+def test_failure_keeps_a_fallback_that_fails():
+    assert model.failure(GMIN_FAILED) == "failed"
+
+    # the recovered fallback hides nothing that comes after it
+    assert model.failure(GMIN_RECOVERED + "Error: no such vector v(out)\n") == "Error"
+    assert model.failure(GMIN_RECOVERED + "doAnalyses: TRAN:  Timestep too small\n") \
+        == "Timestep too small"
+
+
 def test_simulate_exit_status(tmp_path):
     body = ["v1 a 0 dc 1", "r1 a 0 1k", ".control", "op", "quit 3", ".endc", ".end"]
     deck = model.write_deck(tmp_path, "quit with a status", [], body)
