@@ -142,10 +142,10 @@ C {lab_pin.sym} 2980 -670 0 1 {name=l129 lab=boost_gate}
 C {lab_pin.sym} 2980 -700 0 1 {name=l130 lab=vdd}
 T {clamp: while settle is low the boost gate stays
 within a PMOS threshold of vdd, so the boost can
-never turn fully on. It carries 0.2 nA at most,
-early in the release. Without it the channel's
-operating point fell back to true gmin stepping
-at ss and ff} 3000 -900 0 0 0.2 0.2 {}
+never turn fully on. The clamp itself carries
+0.2 nA at most, early in the release. Without it
+the channel's operating point fell back to true
+gmin stepping at ss and ff} 3000 -900 0 0 0.2 0.2 {}
 T {------------------------------------------------------------------
 vcm-side replica loop} 400 -520 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -280 0 0 {name=MRV[93:0] L=3 W=0.5 nf=1 mult=2 ad='W*0.145' as='W*0.145' pd='W+0.29' ps='W+0.29' model=nfet_01v8 spiceprefix=X}

@@ -424,7 +424,9 @@ and the fix now in the design or the benches.
   the 4 nA follower against the boosted replica leaves 12 to 22 deg of
   phase margin from 10 to 100 nA of boost (loop gain by current and
   voltage injection at the replica gates, boost as an ideal current,
-  schematic, every corner).
+  schematic, every corner). That study ran on a copy of afe_pr whose
+  replica gates were brought out to a break point, and it is not kept
+  in the project, because the cell has no such point.
 - Fix: the bridge capacitors of the next entries.
 
 36. Drain capacitor moved across the follower
@@ -439,9 +441,12 @@ and the fix now in the design or the benches.
   crossover rose to the follower's pole at low currents, and 0.24 pF was
   small against the 1 to 2 pF of the gate line.
 - Fix: CDV and CDO stay, and a 1 pF capacitor (CCV, CCO) bridges each
-  follower from the drain to its gate line. The loop keeps at least
-  57 deg of phase margin at every boost current, and 44 deg with gv
-  loaded by 1 pF more (ff_cold, 3 nA of boost).
+  follower from the drain to its gate line. In the same study on a
+  copy of the cell the loop kept at least 57 deg of phase margin at
+  every boost current, and 44 deg with gv loaded by 1 pF more (ff_cold,
+  3 nA of boost). The project's replica_loop bench shows the release
+  without undershoot at every corner with both loads, but with its 5 us
+  steps it does not show the margin itself.
 
 37. Follower sink mirrored from the boost
 =========================================

@@ -15,8 +15,11 @@
 .param tmax       = 5u
 .param ibias      = 20n
 
-* Tight tolerances, because 1 % of the 3.7 mV step is 37 uV
-.option reltol=1e-5
+* Tight tolerances, because 1 % of the 3.7 mV step is 37 uV. The
+* truncation error is held tighter than ngspice's trtol of 7, because
+* at tt that default let the step fall to about 10 ps for a few
+* microseconds after the I_rep step, and the run took ten minutes.
+.option reltol=1e-5 trtol=1
 
 * ------------------------------------------------------------------
 * Sources
