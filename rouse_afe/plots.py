@@ -97,17 +97,21 @@ def thd_spectrum(run, target):
 def startup_curve(run, target):
     figure, axes = plt.subplots(**STYLE)
     folder = run / "startup" / "ss_cold"
-    time, out, vcm, vp = vectors(folder / "startup.raw", "time", "v(out)", "v(vcm)", "v(vp)")
+    time, out, vcm, vp, settle = vectors(folder / "startup.raw", "time", "v(out)", "v(vcm)",
+                                         "v(vp)", "v(settle)")
+    release = measure.crossings(time, settle, 0.5 * np.max(settle), -1)
+    if release.size != 1:
+        raise measure.MeasurementError(f"settle falls {release.size} times in the power-up record")
     shown = time > 0
     axes.semilogx(time[shown], out[shown], label="out")
     axes.semilogx(time[shown], vp[shown], label="vp")
     axes.semilogx(time[shown], vcm[shown], label="vcm", linestyle=":")
-    axes.axvline(0.5, color="0.6", linewidth=0.8)
+    axes.axvline(release[0], color="0.6", linewidth=0.8)
     axes.set(xlabel="Time (s)", ylabel="Voltage (V)", xlim=(1e-5, time[-1]))
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=7, loc="upper left")
     finish(figure, target, run,
-           f"{core_netlist(folder)}, startup bench, ss_cold, settle falls at 0.5 s")
+           f"{core_netlist(folder)}, startup bench, ss_cold, settle falls at {release[0]:.2f} s")
 
 
 def ecg_record(run, target):
