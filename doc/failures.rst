@@ -524,3 +524,23 @@ and the fix now in the design or the benches.
 - Fix: the log check passes a stepping fallback that ngspice reports as
   completed, and still fails one whose last method fails, with tests on
   both logs.
+
+42. Common-mode rejection lost in the longer pair's wiring
+==========================================================
+
+- Failure: over 30 mismatch samples at tt the common-mode rejection at
+  50 Hz fell from 70.4 to 81.1 dB to 62.5 to 65.4 dB (``make
+  integrator``, extracted core). Without mismatch it is 63.6 dB on the
+  extracted core and 84.5 dB on the schematic (cmrr bench, tt), and
+  63.7 dB with the new OTA alone against 71.4 dB with the new afe_pr
+  alone.
+- Cause: a common-mode input reaches out through Cf as the difference
+  of the capacitance that vp and vn see to quiet nodes. In the drawn
+  OTA, vn couples 126 fF to stage1 and vp 71 fF to the mirror, beside
+  357 fF each to their own pair drains, and vp couples 58 fF more to the
+  tail (extracted core). That leaves about 60 fF of imbalance, against
+  about 27 fF in the first drawing.
+- Fix: none yet. The compact core redraws the OTA's gate routes, which
+  must then give vp and vn equal capacitance to stage1, the mirror and
+  the tail. No row holds this figure, and the gap stands in
+  signoff/pending.
