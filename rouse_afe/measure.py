@@ -336,6 +336,18 @@ def step_response(time, signal, start, stop, band=0.01):
     start .. stop, and the settling time counts from start until the signal
     stays within band times the step of that final value.
     """
+    span, values, final, step = _event(time, signal, start, stop)
+    overshoot = max(0.0, float(np.max((values - final) * np.sign(step)))) / abs(step)
+    settled = settling_time(span, values, final, band * abs(step))
+    return step, overshoot, settled - span[0]
+
+
+def _event(time, signal, start, stop):
+    """One event's record from start to stop, its final value and its step.
+
+    The step runs from the value at start to the mean of the last 5 % of
+    start .. stop.
+    """
     time, signal = _by_time(time, signal)
     start = _inside(start, time[0], time[-1], "event start")
     stop = _inside(stop, time[0], time[-1], "event stop")
@@ -352,9 +364,7 @@ def step_response(time, signal, start, stop, band=0.01):
     span = np.concatenate(([start], time[inside], [stop]))
     values = np.concatenate(([initial], signal[inside],
                              [np.interp(stop, time, signal)]))
-    overshoot = max(0.0, float(np.max((values - final) * np.sign(step)))) / abs(step)
-    settled = settling_time(span, values, final, band * abs(step))
-    return step, overshoot, settled - start
+    return span, values, final, step
 
 
 def crossings(time, signal, level, direction):
@@ -444,21 +454,7 @@ def reversal(time, signal, start, stop):
     gives 0; one that falls 0.8 V, rises 20 mV on the way and falls on
     gives 0.025. An undershoot that recovers counts as a reversal too.
     """
-    time, signal = _by_time(time, signal)
-    start = _inside(start, time[0], time[-1], "event start")
-    stop = _inside(stop, time[0], time[-1], "event stop")
-    if not start < stop:
-        raise MeasurementError("event window is empty")
-
-    initial = float(np.interp(start, time, signal))
-    final = window_mean(time, signal, stop - 0.05 * (stop - start), stop)
-    step = final - initial
-    if abs(step) < 1e-9:
-        raise MeasurementError(f"no step between {start:g} and {stop:g} s")
-
-    inside = (time > start) & (time < stop)
-    values = np.concatenate(([initial], signal[inside],
-                             [np.interp(stop, time, signal)]))
+    _, values, _, step = _event(time, signal, start, stop)
     along = values * np.sign(step)
     return float(np.max(np.maximum.accumulate(along) - along)) / abs(step)
 
