@@ -97,9 +97,9 @@ and its baseline is back within 5 mV 0.50 to 0.65 s after the step.
 With settle held low it stays at the end for the rest of the record, so
 the system must raise settle after an electrode step.
 
-The datasheet gives the figures at every corner,
-the operating points, the noise contributions, the layout, the model and
-its parameters, the ECG record, the crossings and the block benches.
+The datasheet gives the figures at every corner, the operating points,
+the noise contributions, the layout, the model and its parameters, the
+ECG record, the crossings and the block benches.
 
 ## 2. Driving an ADC
 
@@ -196,11 +196,11 @@ afe_pr cannot give because neither loop has a break point that a bench
 can reach.
 
 The corner budget's 10 % margin inside the 0.2 to 0.6 Hz window is not
-met at the skewed-passive crossings, which keep 5.8 % at the low end and 5.3 % at the
-high end
-(the corner crossings record, section 2). That is a figure of `make crossings` and not a row.
-The noise efficiency factor's stretch target of 4.0 is missed at
-ss_cold (4.14) and ff_cold (4.32).
+met at the skewed-passive crossings, which keep 5.8 % at the low end and
+5.3 % at the high end (the corner crossings record, section 2). That is
+a figure of `make crossings` and not a row. The noise efficiency
+factor's stretch target of 4.0 is missed at ss_cold (4.14) and ff_cold
+(4.32).
 
 The channel has no logic. settle is a level driven by the system and
 switches a transistor inside afe_pr directly, and every other control
