@@ -697,7 +697,11 @@ The release at 0.25 s comes at about twice the slowest corner's
 settling. The falling edge kicks out by 1.8 to 4.1 mV, most at ff_hot,
 and from 1 ms after the edge out stays within 0.15 mV of its value just
 before it. The curve gives out and vp at ss_cold from the same run, with
-the release marked.
+the release marked. While the supply ramps, out swings between 0 and
+0.98 V for about 0.4 ms at ss_cold before the loop takes hold. The same
+bench at ss_cold with a 5 us step limit (``signoff sim
+signoff/channel.toml startup --corner ss_cold --at tmax=5u``) gave the
+same swing, so it is the channel's and not the time step's.
 
 .. image:: img/startup.png
 
