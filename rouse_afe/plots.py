@@ -11,7 +11,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from rouse_afe import measure
+from rouse_afe import measure, post
 from rouse_afe.raw import vectors
 
 CORNERS    = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
@@ -99,19 +99,19 @@ def startup_curve(run, target):
     folder = run / "startup" / "ss_cold"
     time, out, vcm, vp, settle = vectors(folder / "startup.raw", "time", "v(out)", "v(vcm)",
                                          "v(vp)", "v(settle)")
-    release = measure.crossings(time, settle, 0.5 * np.max(settle), -1)
-    if release.size != 1:
-        raise measure.MeasurementError(f"settle falls {release.size} times in the power-up record")
+    release = post.settle_release(time, settle)
+    if release is None:
+        raise measure.MeasurementError("settle is never raised in the power-up record")
     shown = time > 0
     axes.semilogx(time[shown], out[shown], label="out")
     axes.semilogx(time[shown], vp[shown], label="vp")
     axes.semilogx(time[shown], vcm[shown], label="vcm", linestyle=":")
-    axes.axvline(release[0], color="0.6", linewidth=0.8)
+    axes.axvline(release.middle, color="0.6", linewidth=0.8)
     axes.set(xlabel="Time (s)", ylabel="Voltage (V)", xlim=(1e-5, time[-1]))
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=7, loc="upper left")
     finish(figure, target, run,
-           f"{core_netlist(folder)}, startup bench, ss_cold, settle falls at {release[0]:.2f} s")
+           f"{core_netlist(folder)}, startup bench, ss_cold, settle falls at {release.middle:.2f} s")
 
 
 def ecg_record(run, target):
