@@ -37,10 +37,11 @@ times I_rep over the corners. The boost is switched at its gate, with
 nothing in series with its drain, and a transmission gate shorts each
 follower, so the boosted replica runs diode-connected. The element
 conductance rises by about the same factor, and vp, vn and out reach
-their operating points within 0.12 s of power-up. When settle falls, one
-unit of the reference mirror pulls the boost gate up into a 0.5 pF MOS
-capacitor, so the boost fades over about 2 ms and the gate lines fall to
-their final values without undershoot (section 8).
+their operating points within 0.12 s of power-up with the electrodes at
+0 V. When settle falls, one unit of the reference mirror pulls the boost
+gate up into a 0.5 pF MOS capacitor, so the boost fades over about 2 ms
+and the gate lines fall to their final values without undershoot
+(section 8).
 
 A Verilog-A model of the channel, model/afe_channel.va, takes its
 parameters at each corner from runs of the blocks alone and agrees with
@@ -67,8 +68,8 @@ afe_channel in spice/afe_channel.spice.
      - ground
    * - inp, inn
      - input
-     - reference and signal electrodes, through 10 kohm each in the
-       benches
+     - reference and signal electrodes, through 10 kohm each and held
+       at 0 V DC in the benches
    * - vcm
      - input
      - common-mode reference, 0.50 V from the bench
@@ -232,8 +233,8 @@ The Source column says which view each figure comes from.
      - 4.32
      - 3.61
      - extracted core
-   * - Cold power-up, out and vp within 5 mV of vcm before settle
-       falls (s)
+   * - Cold power-up, electrodes at 0 V, out and vp within 5 mV of
+       vcm before settle falls (s)
      - at most 1
      - 0.101
      - 0.109
@@ -644,14 +645,15 @@ tt, from the run of section 3 (extracted core).
 6. Start-up and recovery
 ========================
 
-The startup bench starts with every node and capacitor at 0 V, ramps
-vdd, vcm and iref together in 100 us, holds settle high until 0.25 s and
-records to 0.3 s. It prints the time after which out and vp both stay
-within 5 mV of vcm before settle falls, the largest move of out in the
-first millisecond after the falling edge (the release kick, no row), the
-largest move from 1 ms after the edge on against out just before it, and
-the errors of out and vp from vcm at the end of the record. The table
-gives the run of section 3 (extracted core).
+The startup bench starts with every node and capacitor at 0 V, holds
+both electrodes at 0 V while it ramps vdd, vcm and iref together in
+100 us, keeps settle high until 0.25 s and records to 0.3 s. It prints
+the time after which out and vp both stay within 5 mV of vcm before
+settle falls, the largest move of out in the first millisecond after the
+falling edge (the release kick, no row), the largest move from 1 ms
+after the edge on against out just before it, and the errors of out and
+vp from vcm at the end of the record. The table gives the run of
+section 3 (extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -694,14 +696,20 @@ gives the run of section 3 (extracted core).
      - 0.20
 
 The release at 0.25 s comes at about twice the slowest corner's
-settling. The falling edge kicks out by 1.8 to 4.1 mV, most at ff_hot,
-and from 1 ms after the edge out stays within 0.15 mV of its value just
-before it. The curve gives out and vp at ss_cold from the same run, with
-the release marked. While the supply ramps, out swings between 0 and
-0.98 V for about 0.4 ms at ss_cold before the loop takes hold. The same
-bench at ss_cold with a 5 us step limit (``signoff sim
-signoff/channel.toml startup --corner ss_cold --at tmax=5u``) gave the
-same swing, so it is the channel's and not the time step's.
+settling, and this holds only with the electrodes at 0 V. If the
+electrodes' DC level rises with vcm, vp is pushed above vcm during the
+ramp and returns far more slowly. That case fails the release at 0.25 s:
+vp was still more than 5 mV above vcm when settle fell at tt, ss_cold
+and ss_hot (extracted core). A system whose electrodes follow vcm must
+hold settle high for longer. The falling edge kicks out by 1.8 to
+4.1 mV, most at ff_hot, and from 1 ms after the edge out stays within
+0.15 mV of its value just before it. The curve gives out and vp at
+ss_cold from the same run, with the release marked. While the supply
+ramps, out swings between 0 and 0.98 V for about 0.4 ms at ss_cold
+before the loop takes hold. The same bench at ss_cold with a 5 us step
+limit (``signoff sim signoff/channel.toml startup --corner ss_cold --at
+tmax=5u``) gave the same swing, so it is the channel's and not the time
+step's.
 
 .. image:: img/startup.png
 

@@ -409,3 +409,10 @@ fails outright, and medium where a budget or a margin is lost.
        ramps vdd, vcm and iref together.
      - startup bench rows ``startup_settle``, ``startup_out_error`` and
        ``startup_vp_error`` at every corner.
+   * - 44
+     - Electrodes rising with vcm leave vp over 5 mV above vcm at the
+       0.25 s release (tt, ss_cold, ss_hot).
+     - medium
+     - Documents state electrodes at 0 V; such systems hold settle
+       longer.
+     - None; the startup bench holds the electrodes at 0 V.

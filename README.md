@@ -68,7 +68,7 @@ row).
 | Project: supply power budget at 1.8 V, 27 C | at most 9 uW | 8.30 uW | tt | extracted core |
 | Project: noise efficiency factor, electrodes excluded | at most 4.5 | 4.32 | ff_cold | extracted core |
 | Project: ADC sampling capacitor acquired to 0.2 mV | at most 50 us | 35.4 us | ff_hot | extracted core |
-| Project: cold power-up, out and vp within 5 mV of vcm | at most 1 s | 0.117 s | ss_hot | extracted core |
+| Project: cold power-up, electrodes at 0 V, out and vp within 5 mV of vcm | at most 1 s | 0.117 s | ss_hot | extracted core |
 | Project: out from 1 ms after settle falls, against out before | within 1 mV | 0.152 mV | ff_hot | extracted core |
 | Project: output shift at 500 mVpp, 10 Hz | within 120 mV | 28.8 mV | ff_hot | extracted core |
 | Project: gate lines below their final value after settle falls | at most 10 % of the step | 0.0025 % | ff_cold | schematic afe_pr |
