@@ -3,7 +3,8 @@
 # ------------------------------------------------------------------
 
 PDK_ROOT   ?= /opt/pdk
-PYTHON     ?= python3
+VENV       := .venv
+PYTHON     ?= $(CURDIR)/$(VENV)/bin/python3
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC      := magic -dnull -noconsole -rcfile $(MAGICRC)
@@ -34,13 +35,17 @@ all: results
 # Set-up
 # ------------------------------------------------------------------
 
-setup: build/.setup
+# The packages go into a virtual environment, which a Debian python3
+# requires, and its bin leads PATH so the benches' posts use it too
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-build/.setup: requirements.txt
-	@mkdir -p $(@D)
+setup: $(VENV)/.setup
+
+$(VENV)/.setup: requirements.txt
 	@for tool in ngspice xschem magic openvaf signoff; do \
 	    command -v $$tool > /dev/null || { echo "$$tool is not on PATH"; exit 1; }; \
 	done
+	test -x $(VENV)/bin/python3 || python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	@touch $@
 

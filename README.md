@@ -133,6 +133,10 @@ make results
 make test
 ```
 
+Both first make a Python virtual environment in .venv, which a Debian
+python3 requires for pip, install requirements.txt into it and put its
+bin first on PATH for every command they run.
+
 `make test` is what CI runs, through `.ci/run`. It builds the netlists,
 the core's layout and the model, runs the tests, and then `signoff run`
 on signoff/channel.toml and signoff/core.toml. `make results` writes its
